@@ -1,0 +1,33 @@
+# gopshare build and test
+
+PYTHON ?= python3
+CORNER ?= tt
+PERIODS ?= 192
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+include rtl/rtl.mk
+
+.PHONY: all tables sim test check clean
+
+all: cosim
+
+# sizing tables, committed with their generator
+tables:
+	$(PYTHON) scripts/gmid_tables.py
+
+# whole modulator at one corner, outside sign-off
+sim: cosim
+	$(PYTHON) benches/loop.py --corner $(CORNER) --periods $(PERIODS)
+
+test: cosim
+	$(PYTHON) -m pytest -v tests
+
+check: test
+	@set -e; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""Whole-modulator loop bench"""
+import argparse
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+import numpy as np                      # noqa: E402
+
+from gopshare import measure, rawfile   # noqa: E402
+
+PERIOD = 25e-9
+SLOT = PERIOD / 16
+TONE_HZ = 200e3
+AMPLITUDE = 0.5 * 10 ** (-3 / 20)      # differential peak, -3 dBFS
+RESET_END = 1.0e-9
+COSIM = os.path.join(ROOT, "build", "cosim", "cosim_wrap.so")
+PERIODS = 136                           # CPU budget; see the design notes
+
+DECK = """gopshare loop
+.include {header}
+.include {netlist}
+.include {root}/cells/modulator.spice
+
+* logic in d_cosim; pin order as in rtl/cosim_wrap.sv
+aindig [clk rst_n pd cmp_p cmp_n cmp_rdy] [dclk drst_n dpd dcmp_p dcmp_n dcmp_rdy] to_digital
+alogic [dclk drst_n dpd dcmp_p dcmp_n dcmp_rdy]
++ [drst dtrk di2 dadd dca2 di1 dcmpclk dup2 dup1 dup0 ddn2 ddn1 ddn0 ddaco
++ ddac14 ddac13 ddac12 ddac11 ddac10 ddac9 ddac8 ddac7 ddac6 ddac5 ddac4 ddac3 ddac2 ddac1 ddac0
++ dcode3 dcode2 dcode1 dcode0 dpd_a dcut] logic
+aoutan [drst dtrk di2 dadd dca2 di1 dcmpclk dup2 dup1 dup0 ddn2 ddn1 ddn0 ddaco
++ ddac14 ddac13 ddac12 ddac11 ddac10 ddac9 ddac8 ddac7 ddac6 ddac5 ddac4 ddac3 ddac2 ddac1 ddac0
++ dcode3 dcode2 dcode1 dcode0 dpd_a dcut]
++ [l_rst l_trk l_i2 l_add l_ca2 l_i1 l_cmpclk l_up2 l_up1 l_up0 l_dn2 l_dn1 l_dn0 l_daco
++ l_dac14 l_dac13 l_dac12 l_dac11 l_dac10 l_dac9 l_dac8 l_dac7 l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0
++ code3 code2 code1 code0 l_pd cut] to_analog
+* delays set to the logic's own gate delays; the defaults of 1 ns would stop the SAR after two bits
+.model logic d_cosim simulation="{cosim}" delay=50p
+.model to_digital adc_bridge in_low={vddd_half} in_high={vddd_half} rise_delay=10p fall_delay=10p
+.model to_analog dac_bridge out_low=0 out_high={vddd_v} out_undef={vddd_half} input_load=1f t_rise=30p t_fall=30p
+
+* supplies through their bond wires
+vdda vdda_s 0 {{vdd}}
+rvdda vdda_s vdda 0.5
+vssa vssa 0 0
+vddd vddd 0 {{vddd}}
+
+* input tone through 50 ohm per side
+vinp inp_s 0 sin(0.6 {half} {tone} 0 0 0)
+vinn inn_s 0 sin(0.6 {nhalf} {tone} 0 0 0)
+rinp inp_s inp 50
+rinn inn_s inn 50
+
+* references and bias current
+vrefp vrefp_s 0 0.95
+vrefn vrefn_s 0 0.25
+vcm vcm_s 0 0.6
+rrefp vrefp_s vrefp 10
+rrefn vrefn_s vrefn 10
+rcm vcm_s vcm 10
+ibias 0 ibias 10u
+ribias 0 ibias 10meg
+
+* clock, reset and power-down with real edges
+vclk clk_s 0 pulse(0 {{vddd}} {clk_delay} 50p 50p {clk_high} {slot})
+rclk clk_s clk 50
+vrst rst_n 0 pwl(0 0 {reset_end} 0 {reset_rise} {{vddd}})
+vpd pd 0 0
+
+xmod inp inn x2op x2on vrefp vrefn vcm ibias
++ l_rst l_trk l_i2 l_add l_ca2 l_i1 l_cmpclk l_up2 l_up1 l_up0 l_dn2 l_dn1 l_dn0 l_daco l_pd
++ l_dac0 l_dac1 l_dac2 l_dac3 l_dac4 l_dac5 l_dac6 l_dac7 l_dac8 l_dac9 l_dac10 l_dac11 l_dac12 l_dac13 l_dac14
++ cmp_p cmp_n cmp_rdy vdda vssa modulator
+
+* next stage's sampling capacitors on the x2 pins
+cx2p x2op 0 0.25p
+cx2n x2on 0 0.25p
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+* XSPICE lowers trtol from 7 to 1 for the whole circuit; keep the analog default (design notes)
+set xtrtol=7
+save v(xmod.ph_trk) v(xmod.ph_i1) v(xmod.ph_i2) v(code3) v(code2) v(code1) v(code0) v(cut)
++ v(xmod.x1p) v(xmod.x1n) v(x2op) v(x2on) v(xmod.up) v(xmod.un) v(xmod.s1p) v(xmod.s1n)
++ i(vdda) i(vrefp) i(vrefn) i(vcm) v(ibias)
+* start from a power-up: every node at 0 V, supplies on at t = 0 (design notes)
+tran 50p {tstop} 0 1n uic
+meas tran ivdda avg i(vdda) from={t_power} to={tstop}
+meas tran irefp avg i(vrefp) from={t_power} to={tstop}
+meas tran irefn avg i(vrefn) from={t_power} to={tstop}
+meas tran ivcm avg i(vcm) from={t_power} to={tstop}
+meas tran vibias avg v(ibias) from={t_power} to={tstop}
+echo "MEAS ivdda=$&ivdda irefp=$&irefp irefn=$&irefn ivcm=$&ivcm vibias=$&vibias"
+set filetype=binary
+write {raw} v(xmod.ph_trk) v(xmod.ph_i1) v(xmod.ph_i2) v(code3) v(code2) v(code1) v(code0) v(cut) v(xmod.x1p) v(xmod.x1n) v(x2op) v(x2on) v(xmod.up) v(xmod.un) v(xmod.s1p) v(xmod.s1n)
+rusage all
+.endc
+.end
+"""
+
+
+def corner_env(args):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    workdir = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and workdir):
+        sys.exit("loop: run through signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR are unset)")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        sys.exit("loop: SIGNOFF_VDD is unset")
+    vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+    return header, netlist, workdir, vdd, vddd
+
+
+def write_deck(path, header, netlist, periods, raw, vddd):
+    tstop = RESET_END + 2 * SLOT + periods * PERIOD
+    text = DECK.format(
+        header=header, netlist=netlist, root=ROOT, cosim=COSIM, vddd_v=vddd, vddd_half=vddd / 2,
+        half=AMPLITUDE / 2, nhalf=-AMPLITUDE / 2, tone=TONE_HZ,
+        clk_delay=f"{RESET_END + 0.5 * SLOT:.6e}", clk_high=f"{SLOT / 2 - 50e-12:.6e}",
+        slot=f"{SLOT:.6e}", reset_end=f"{RESET_END:.3e}", reset_rise=f"{RESET_END + 50e-12:.4e}",
+        tstop=f"{tstop:.6e}", t_power=f"{RESET_END + 8 * PERIOD:.6e}", raw=raw)
+    with open(path, "w") as f:
+        f.write(text)
+    return tstop
+
+
+def parse_log(log):
+    meas = re.search(r"MEAS ivdda=(\S+) irefp=(\S+) irefn=(\S+) ivcm=(\S+) vibias=(\S+)", log)
+    if not meas:
+        raise RuntimeError("power measures missing from the log")
+    values = [float(x) for x in meas.groups()]
+    cpu = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
+    iterations = re.search(r"Transient iterations = (\S+)", log)
+    timepoints = re.search(r"Transient timepoints = (\S+)", log)
+    return values, (float(cpu.group(1)) if cpu else math.nan), \
+        (int(iterations.group(1)) if iterations else -1), (int(timepoints.group(1)) if timepoints else -1)
+
+
+def analyse(data, vdd, periods):
+    t = data["time"]
+    half = vdd / 2
+
+    # sampling edges: bottom-plate switch of Cs1 opening
+    track_fall = measure.crossings(t, data["v(xmod.ph_trk)"], half, rising=False)
+    track_rise = measure.crossings(t, data["v(xmod.ph_trk)"], half, rising=True)
+    if track_rise.size < periods or track_fall.size < periods:
+        raise RuntimeError(f"only {track_fall.size} sampling edges for {periods} periods")
+    start = track_rise[:periods]
+    edges = track_fall[:periods]
+    if np.any(edges <= start) or np.any(np.abs(np.diff(start) - PERIOD) > 0.05 * SLOT):
+        raise RuntimeError("phase lines do not repeat every period")
+
+    # code of each period, read in slot 14 after the slot-9 register
+    read = start + 14.5 * SLOT
+    bits = [measure.sample(t, data[f"v(code{b})"], read) > half for b in (3, 2, 1, 0)]
+    codes = 8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3]
+
+    # input at each sampling edge, from the source's own definition
+    inputs = AMPLITUDE * np.sin(2 * np.pi * TONE_HZ * edges)
+
+    # states for the model comparison
+    i1_end = measure.crossings(t, data["v(xmod.ph_i1)"], half, rising=False)
+    i2_end = measure.crossings(t, data["v(xmod.ph_i2)"], half, rising=False)
+    x1 = measure.sample(t, data["v(xmod.x1p)"] - data["v(xmod.x1n)"], i1_end)
+    x2 = measure.sample(t, data["v(x2op)"] - data["v(x2on)"], i2_end)
+    cs1 = measure.sample(t, (data["v(xmod.up)"] - data["v(xmod.s1p)"])
+                         - (data["v(xmod.un)"] - data["v(xmod.s1n)"]), edges)
+    cut = measure.crossings(t, data["v(cut)"], half, rising=True).size
+    return codes, inputs, edges, i1_end, i2_end, x1, x2, cs1, cut
+
+
+def write_periods(path, start, codes, inputs, cs1, i1_end, x1, i2_end, x2):
+    with open(path, "w", newline="") as f:
+        writer = csv.writer(f)
+        writer.writerow(["period", "slot0_ns", "code", "u_v", "cs1_v", "x1_v", "x2_v"])
+        for n, t0 in enumerate(start):
+            end = t0 + PERIOD
+            x1n = next((v for tt, v in zip(i1_end, x1) if t0 <= tt < end), math.nan)
+            x2n = next((v for tt, v in zip(i2_end, x2) if t0 <= tt < end), math.nan)
+            writer.writerow([n, f"{t0 * 1e9:.4f}", int(codes[n]), f"{inputs[n]:.6e}",
+                             f"{cs1[n]:.6e}", f"{x1n:.6e}", f"{x2n:.6e}"])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--periods", type=int, default=int(os.environ.get("LOOP_PERIODS", PERIODS)))
+    args = parser.parse_args()
+    header, netlist, workdir, vdd, vddd = corner_env(args)
+    if not os.path.exists(COSIM):
+        sys.exit(f"loop: {COSIM} is missing; run make cosim")
+
+    deck = os.path.join(workdir, "loop.sp")
+    raw = os.path.join(workdir, "loop.raw")
+    log_path = os.path.join(workdir, "loop.log")
+    write_deck(deck, header, netlist, args.periods, raw, vddd)
+    print(f"loop: simulating {args.periods} periods in {workdir}", flush=True)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+    with open(log_path) as f:
+        log = f.read()
+    if result.returncode != 0 or not os.path.exists(raw):
+        sys.stdout.write(log[-4000:])
+        sys.exit(f"loop: ngspice failed (exit {result.returncode})")
+    (ivdda, irefp, irefn, ivcm, vibias), cpu, iterations, timepoints = parse_log(log)
+
+    data = rawfile.read(raw)
+    codes, inputs, edges, i1_end, i2_end, x1, x2, cs1, cut = analyse(data, vdd, args.periods)
+    start = edges - 2 * SLOT
+    write_periods(os.path.join(workdir, "periods.csv"), start, codes, inputs, cs1, i1_end, x1, i2_end, x2)
+    os.remove(raw)
+
+    # power of the analog blocks, comparator and drivers, with the references and bias
+    power = -ivdda * vdd - irefp * 0.95 - irefn * 0.25 - ivcm * 0.6 + 10e-6 * vibias
+    print("codes = " + " ".join(str(int(c)) for c in codes))
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"vdda_ma = {-ivdda * 1e3:.4f}")
+    print(f"cut_short = {cut}")
+    print(f"x1_peak_mv = {np.max(np.abs(x1)) * 1e3:.2f}")
+    print(f"x2_peak_mv = {np.max(np.abs(x2)) * 1e3:.2f}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"iterations = {iterations}")
+    print(f"timepoints = {timepoints}")
+    print(f"ser_db = {measure.ser_db(codes, inputs):.3f}")
+
+
+if __name__ == "__main__":
+    main()

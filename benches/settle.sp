@@ -1,0 +1,159 @@
+gopshare integrator settling
+* Each integrator in its own phase with its real loads and driver edges. The phase
+* before sets the shared OTA's output to the other integrator's opposite extreme.
+* Each step runs twice: as in the loop, and with the phase held ten times longer.
+.include ../cells/core.spice
+.include ../cells/ota.spice
+.include ../cells/cmfb.spice
+.include ../cells/biasgen.spice
+.include ../cells/int1.spice
+.include ../cells/int2.spice
+.include ../cells/dac15.spice
+.include ../cells/drivers.spice
+
+.param slot=1.5625n t0=3n delta=0.0667
+.param ti2_on=t0 ti2_w='7*slot' trst='t0+7*slot' ti1_on='t0+8*slot' ti1_w='7*slot'
+.param x1_0=0 x2_0=0 u0=0 vcmi0=0.3
+.param lv0=0 lv1=0 lv2=0 lv3=0 lv4=0 lv5=0 lv6=0 lv7=0 lv8=0 lv9=0 lv10=0 lv11=0 lv12=0 lv13=0 lv14=0
+
+* supplies, references and bias through their source impedances
+vdda vdda_s 0 {vdd}
+rvdda vdda_s vdda 0.5
+vrefp vrefp_s 0 0.95
+vrefn vrefn_s 0 0.25
+vcm vcm_s 0 0.6
+rrefp vrefp_s vrefp 10
+rrefn vrefn_s vrefn 10
+rcm vcm_s vcm 10
+xdcp vrefp 0 cap_cmim w=36.5u l=36.5u
+xdcn vrefn 0 cap_cmim w=36.5u l=36.5u
+xdcm vcm 0 cap_cmim w=36.5u l=36.5u
+ibias 0 ibias 10u
+ribias 0 ibias 10meg
+
+* logic lines at the logic's level, 50 ps edges
+vrst l_rst 0 pulse(0 {vdd} {trst} 50p 50p {slot-50p} 1u)
+vi1 l_i1 0 pulse(0 {vdd} {ti1_on} 50p 50p {ti1_w-50p} 1u)
+vi2 l_i2 0 pulse(0 {vdd} {ti2_on} 50p 50p {ti2_w-50p} 1u)
+vdaco l_daco 0 pulse(0 {vdd} {ti1_on} 50p 50p 1u 2u)
+vdac0 l_dac0 0 pulse(0 {vdd*lv0} {ti1_on} 50p 50p 1u 2u)
+vdac1 l_dac1 0 pulse(0 {vdd*lv1} {ti1_on} 50p 50p 1u 2u)
+vdac2 l_dac2 0 pulse(0 {vdd*lv2} {ti1_on} 50p 50p 1u 2u)
+vdac3 l_dac3 0 pulse(0 {vdd*lv3} {ti1_on} 50p 50p 1u 2u)
+vdac4 l_dac4 0 pulse(0 {vdd*lv4} {ti1_on} 50p 50p 1u 2u)
+vdac5 l_dac5 0 pulse(0 {vdd*lv5} {ti1_on} 50p 50p 1u 2u)
+vdac6 l_dac6 0 pulse(0 {vdd*lv6} {ti1_on} 50p 50p 1u 2u)
+vdac7 l_dac7 0 pulse(0 {vdd*lv7} {ti1_on} 50p 50p 1u 2u)
+vdac8 l_dac8 0 pulse(0 {vdd*lv8} {ti1_on} 50p 50p 1u 2u)
+vdac9 l_dac9 0 pulse(0 {vdd*lv9} {ti1_on} 50p 50p 1u 2u)
+vdac10 l_dac10 0 pulse(0 {vdd*lv10} {ti1_on} 50p 50p 1u 2u)
+vdac11 l_dac11 0 pulse(0 {vdd*lv11} {ti1_on} 50p 50p 1u 2u)
+vdac12 l_dac12 0 pulse(0 {vdd*lv12} {ti1_on} 50p 50p 1u 2u)
+vdac13 l_dac13 0 pulse(0 {vdd*lv13} {ti1_on} 50p 50p 1u 2u)
+vdac14 l_dac14 0 pulse(0 {vdd*lv14} {ti1_on} 50p 50p 1u 2u)
+vlow l_low 0 0
+
+xdrv l_rst l_low l_i2 l_low l_low l_i1 l_low l_low l_low l_low l_low l_low l_low l_daco l_low
++ l_dac0 l_dac1 l_dac2 l_dac3 l_dac4 l_dac5 l_dac6 l_dac7 l_dac8 l_dac9 l_dac10 l_dac11 l_dac12 l_dac13 l_dac14
++ ph_rst ph_rstb ph_trk ph_trkb ph_trkd ph_trkdb ph_i2 ph_i2b ph_add ph_addb ph_addd ph_adddb
++ ph_ca2 ph_ca2b ph_i1 ph_i1b ph_i1d ph_i1db cmp_clk up2 up1 up0 up2b up1b up0b dn2 dn1 dn0 dn2b dn1b dn0b
++ dob pd pdb db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 vdda 0 drivers
+
+xbias ibias pd pdb vcmi iadd vbp vbpc vbnc vbcm vdda 0 biasgen
+radd vdda iadd 20k
+xint1 up un s1p s1n x1p x1n vcm vcmi ph_trk ph_i1 ph_i1b vdda 0 int1
+xdac s1p s1n db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14
++ dob vrefp vrefn vdda 0 dac15
+xcore s1p s1n x1p x1n s2p s2n x2p x2n vcmi vcm ph_i1 ph_i1b ph_i2 ph_i2b ph_rst ph_rstb
++ pd pdb vbp vbpc vbnc vbcm vdda 0 core
+xint2 x1p x1n s2p s2n x2p x2n x2op x2on vcm vcmi ph_i1 ph_i1d ph_i1db ph_i2 ph_i2b vdda 0 int2
+
+* next stages: adder inputs Ca1 (2 x 30 fF) and Ca2 (30 fF), next modulator stage 0.25 pF
+xca1p x1p 0 cap_cmim w=4.4u l=4.4u
+xca1q x1p 0 cap_cmim w=4.4u l=4.4u
+xca1n x1n 0 cap_cmim w=4.4u l=4.4u
+xca1m x1n 0 cap_cmim w=4.4u l=4.4u
+xca2p x2p 0 cap_cmim w=4.4u l=4.4u
+xca2n x2n 0 cap_cmim w=4.4u l=4.4u
+xnsp x2op 0 cap_cmim w=12.9u l=12.9u
+xnsn x2on 0 cap_cmim w=12.9u l=12.9u
+
+* integrator states before the step
+.ic v(x1p)={0.6+x1_0/2} v(x1n)={0.6-x1_0/2} v(x2p)={0.6+x2_0/2} v(x2n)={0.6-x2_0/2}
+.ic v(up)={0.6+u0/2} v(un)={0.6-u0/2} v(s1p)={vcmi0} v(s1n)={vcmi0} v(s2p)={vcmi0} v(s2n)={vcmi0}
+.ic v(x2op)={0.6+x2_0/2} v(x2on)={0.6-x2_0/2} v(xint2.c2p)=0.6 v(xint2.c2n)=0.6
+
+.control
+set num_threads=1
+let delta = 0.0667
+
+* integrator 1: +delta to -delta from x2 = +delta/2, then the mirror case
+foreach case 1 2
+  if $case = 1
+    alterparam x1_0=0.0667
+    alterparam x2_0=0.03333
+    alterparam u0=-0.1
+    alterparam lv7=1
+  else
+    alterparam x1_0=-0.0667
+    alterparam x2_0=-0.03333
+    alterparam u0=0.1
+    alterparam lv7=0
+  end
+  alterparam lv0=1
+  alterparam lv1=1
+  alterparam lv2=1
+  alterparam lv3=1
+  alterparam lv4=1
+  alterparam lv5=1
+  alterparam lv6=1
+  alterparam ti2_on=3n
+  alterparam trst=13.9375n
+  alterparam ti1_on=15.5n
+  foreach scale 1 10
+    if $scale = 1
+      alterparam ti1_w=10.9375n
+      set tstop = 30n
+    else
+      alterparam ti1_w=109.375n
+      set tstop = 128n
+    end
+    reset
+    tran 10p $tstop 0 50p
+    wrdata int1_{$case}_{$scale} v(x1p)-v(x1n) v(ph_i1)
+  end
+end
+
+* integrator 2: -delta/2 to +delta/2 with x1 at +delta, then the mirror case
+foreach case 1 2
+  if $case = 1
+    alterparam x1_0=0.0667
+    alterparam x2_0=-0.03333
+    alterparam u0=0.03333
+    alterparam lv7=1
+  else
+    alterparam x1_0=-0.0667
+    alterparam x2_0=0.03333
+    alterparam u0=-0.03333
+    alterparam lv7=0
+  end
+  alterparam ti1_on=3n
+  alterparam ti1_w=10.9375n
+  alterparam trst=13.9375n
+  alterparam ti2_on=15.5n
+  foreach scale 1 10
+    if $scale = 1
+      alterparam ti2_w=10.9375n
+      set tstop = 30n
+    else
+      alterparam ti2_w=109.375n
+      set tstop = 128n
+    end
+    reset
+    tran 10p $tstop 0 50p
+    wrdata int2_{$case}_{$scale} v(x2p)-v(x2n) v(ph_i2)
+  end
+end
+echo settle runs done
+.endc
+.end

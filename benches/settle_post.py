@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Settling figures from the settle deck's waveforms"""
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+import numpy as np                  # noqa: E402
+
+from gopshare import measure        # noqa: E402
+
+SLOT = 25e-9 / 16
+
+
+def load(path):
+    if not os.path.exists(path):
+        raise FileNotFoundError(f"settle: {path} was not written")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < 4:
+        raise ValueError(f"settle: {path} is garbled")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def phase_edges(t, line):
+    level = 0.5 * (line.min() + line.max())
+    rise = measure.crossings(t, line, level, rising=True)
+    fall = measure.crossings(t, line, level, rising=False)
+    if rise.size == 0 or fall.size == 0:
+        raise ValueError("settle: phase line never switched")
+    start = rise[-1]
+    end = fall[fall > start]
+    if end.size == 0:
+        raise ValueError("settle: phase does not end inside the record")
+    return start, end[0]
+
+
+def case_error(workdir, name):
+    t_short, v_short, line_short = load(os.path.join(workdir, f"{name}_1"))
+    t_long, v_long, line_long = load(os.path.join(workdir, f"{name}_10"))
+    start, end = phase_edges(t_short, line_short)
+    _, end_long = phase_edges(t_long, line_long)
+    reference = float(measure.sample(t_long, v_long, [end_long])[0])
+    # the step is counted from the integrator's state a whole slot before the phase, because the
+    # DAC and phase edges move the floating integrator nodes before the OTA is connected
+    before_time = start - SLOT
+    error = measure.settling_error_pct(t_short, v_short, before_time, end, None, v_ref=reference)
+    before = float(measure.sample(t_short, v_short, [before_time])[0])
+    print(f"{name}: {before * 1e3:.2f} mV -> {reference * 1e3:.2f} mV, error {error:.4f} %")
+    return error
+
+
+def main():
+    workdir = os.environ.get("SIGNOFF_DIR", ".")
+    for stage in ("int1", "int2"):
+        errors = [case_error(workdir, f"{stage}_{case}") for case in (1, 2)]
+        print(f"{stage}_error_pct = {measure.worst(errors):.5f}")
+
+
+if __name__ == "__main__":
+    main()

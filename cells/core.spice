@@ -1,0 +1,50 @@
+* gopshare shared core
+
+.subckt core s1p s1n x1p x1n s2p s2n x2p x2n vcmi vcm ph_i1 ph_i1b ph_i2 ph_i2b ph_rst ph_rstb
++ pd pdb vbp vbpc vbn vbcm vdda vssa
+
+xota inp inn outp outn cmc vbp vbpc vbn vdda vssa ota
+xcmfb outp outn cmc vcm vbcm ph_i1 ph_i1b ph_i2 ph_i2b pd pdb vdda vssa cmfb
+
+* input switches
+* The s nodes sit at vcmi, so NMOS alone. s1p and s2p go to the inverting input
+* because Ci1p and Ci2p close the loop to outp.
+xsi1p s1p ph_i1 inn vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xsi1n s1n ph_i1 inp vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xsi2p s2p ph_i2 inn vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xsi2n s2n ph_i2 inp vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+
+* input reset between the phases
+xsrp inp ph_rst vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsrn inn ph_rst vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsrd inp ph_rst inn vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* output switches, transmission gates
+* Wide because at ss_cold both halves have under 0.1 V of overdrive at 0.6 V,
+* and their resistance is inside the loop: 3x narrower gates cost 20 degrees
+* of phase margin there. Integrator 2 has the higher loop bandwidth, so its
+* gates are wider still.
+xso1pn outp ph_i1 x1p vssa sg13_lv_nmos w=36u l=0.13u ng=6 as=10.8p ad=10.8p ps=72.6u pd=72.6u
+xso1pp outp ph_i1b x1p vdda sg13_lv_pmos w=72u l=0.13u ng=12 as=21.6p ad=21.6p ps=144.6u pd=144.6u
+xso1nn outn ph_i1 x1n vssa sg13_lv_nmos w=36u l=0.13u ng=6 as=10.8p ad=10.8p ps=72.6u pd=72.6u
+xso1np outn ph_i1b x1n vdda sg13_lv_pmos w=72u l=0.13u ng=12 as=21.6p ad=21.6p ps=144.6u pd=144.6u
+xso2pn outp ph_i2 x2p vssa sg13_lv_nmos w=48u l=0.13u ng=8 as=14.4p ad=14.4p ps=96.6u pd=96.6u
+xso2pp outp ph_i2b x2p vdda sg13_lv_pmos w=96u l=0.13u ng=16 as=28.8p ad=28.8p ps=192.6u pd=192.6u
+xso2nn outn ph_i2 x2n vssa sg13_lv_nmos w=48u l=0.13u ng=8 as=14.4p ad=14.4p ps=96.6u pd=96.6u
+xso2np outn ph_i2b x2n vdda sg13_lv_pmos w=96u l=0.13u ng=16 as=28.8p ad=28.8p ps=192.6u pd=192.6u
+
+* wire loads
+xw1 inp vssa cparasitic c=10f
+xw2 inn vssa cparasitic c=10f
+xw3 outp vssa cparasitic c=15f
+xw4 outn vssa cparasitic c=15f
+xw5 s1p vssa cparasitic c=5f
+xw6 s1n vssa cparasitic c=5f
+xw7 s2p vssa cparasitic c=5f
+xw8 s2n vssa cparasitic c=5f
+xw9 x1p vssa cparasitic c=5f
+xw10 x1n vssa cparasitic c=5f
+xw11 x2p vssa cparasitic c=5f
+xw12 x2n vssa cparasitic c=5f
+
+.ends core

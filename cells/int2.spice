@@ -1,0 +1,40 @@
+* Integrator 2 network and X2 pin switch
+.subckt int2 x1p x1n s2p s2n x2p x2n x2op x2on vcm vcmi ph_i1e ph_i1d ph_i1db ph_i2 ph_i2b vdda vssa
+* sampling and integrating capacitors, 0.2 pF each (11.5 um square)
+xcsp s2p c2p cap_cmim w=11.5u l=11.5u
+xcsn s2n c2n cap_cmim w=11.5u l=11.5u
+xcip s2p x2p cap_cmim w=11.5u l=11.5u
+xcin s2n x2n cap_cmim w=11.5u l=11.5u
+
+* bottom-plate switches to vcmi, opened on the early edge of ph_i1
+xmbp s2p ph_i1e vcmi vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmbn s2n ph_i1e vcmi vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* cs2 tracks x1 during ph_i1, released on the delayed edge
+* about 400 ohm at ss_cold mid-rail, 80 ps on 0.2 pF
+xmtpn c2p ph_i1d x1p vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmtpp c2p ph_i1db x1p vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=11u pd=11u
+xmtnn c2n ph_i1d x1n vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmtnp c2n ph_i1db x1n vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=11u pd=11u
+
+* input plates to vcm during ph_i2
+xmvpn c2p ph_i2 vcm vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmvpp c2p ph_i2b vcm vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=11u pd=11u
+xmvnn c2n ph_i2 vcm vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmvnp c2n ph_i2b vcm vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=11u pd=11u
+
+* x2 pin switches, closed in ph_i2
+* the next stage must track during ph_i2 and sample before this switch opens
+xmxpn x2op ph_i2 x2p vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmxpp x2op ph_i2b x2p vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=11u pd=11u
+xmxnn x2on ph_i2 x2n vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmxnp x2on ph_i2b x2n vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=11u pd=11u
+
+* wire loads
+xw1 s2p vssa cparasitic c=10f
+xw2 s2n vssa cparasitic c=10f
+xw3 x2p vssa cparasitic c=15f
+xw4 x2n vssa cparasitic c=15f
+xw5 c2p vssa cparasitic c=8f
+xw6 c2n vssa cparasitic c=8f
+.ends int2

@@ -1,0 +1,116 @@
+"""Measurements on the modulator's benches"""
+import math
+
+import numpy as np
+
+FULL_SCALE_V = 0.5          # differential peak
+LEVELS = 16
+SINC_LENGTH = 16
+FIRST_JUDGED = 63           # first output whose 31-code span starts after period 32
+MIN_JUDGED = 64            # outputs 63..126 at least: 127 periods or more
+
+
+def code_to_volts(codes):
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size == 0:
+        raise ValueError("codes must be a non-empty 1-D record")
+    if not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)):
+        raise ValueError("codes must be whole numbers")
+    if codes.min() < 0 or codes.max() > LEVELS - 1:
+        raise ValueError("code outside 0..15")
+    return (2 * codes - (LEVELS - 1)) / (LEVELS - 1) * FULL_SCALE_V
+
+
+def sinc2(record):
+    box = np.ones(SINC_LENGTH) / SINC_LENGTH
+    kernel = np.convolve(box, box)
+    return np.convolve(record, kernel, mode="valid")
+
+
+def ser_db(codes, inputs):
+    """Signal-to-error ratio of sinc2-filtered codes against the paired input samples.
+
+    codes[n] is the code registered at slot 9 of period n, inputs[n] the differential
+    input at the opening edge of Cs1's bottom-plate switch in period n.
+    """
+    levels = code_to_volts(codes)
+    inputs = np.asarray(inputs, dtype=float)
+    if inputs.shape != levels.shape:
+        raise ValueError("codes and inputs differ in length")
+    if not np.all(np.isfinite(inputs)):
+        raise ValueError("input record holds a non-number")
+    span = 2 * SINC_LENGTH - 1
+
+    # filter the whole record, judge only settled outputs
+    out_v = sinc2(levels)
+    out_u = sinc2(inputs)
+    first = FIRST_JUDGED - (span - 1)
+    out_v = out_v[first:]
+    out_u = out_u[first:]
+    if out_v.size < MIN_JUDGED:
+        raise ValueError(f"record too short: {out_v.size} judged outputs, need {MIN_JUDGED}")
+
+    # fit gain and offset, then compare
+    design = np.column_stack([out_u, np.ones_like(out_u)])
+    (gain, offset), *_ = np.linalg.lstsq(design, out_v, rcond=None)
+    if not gain > 0:
+        raise ValueError("codes do not follow the input")
+    residue = (out_v - gain * out_u - offset) / gain
+    signal = out_u - out_u.mean()
+    return 10 * math.log10(np.sum(signal ** 2) / np.sum(residue ** 2))
+
+
+def settling_error_pct(t, v, t_start, t_end, t_ref, v_ref=None):
+    """Dynamic settling error of one step in percent.
+
+    The reference is the same step with the phase held ten times longer: either a
+    second waveform's value (v_ref given, at t_ref on that run) or, on one long run,
+    the value at t_ref. The step is measured from the value at t_start.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t.shape != v.shape:
+        raise ValueError("waveform missing or garbled")
+    if not np.all(np.diff(t) > 0):
+        raise ValueError("time is not increasing")
+    if not (t[0] <= t_start < t_end) or t_end > t[-1]:
+        raise ValueError("waveform does not cover the phase")
+    start = float(np.interp(t_start, t, v))
+    end = float(np.interp(t_end, t, v))
+    if v_ref is None:
+        if t_ref > t[-1] or t_ref < t_end:
+            raise ValueError("waveform does not cover the reference time")
+        v_ref = float(np.interp(t_ref, t, v))
+    step = v_ref - start
+    if step == 0 or not math.isfinite(step):
+        raise ValueError("no step")
+    return 100 * abs(end - v_ref) / abs(step)
+
+
+def worst(values):
+    """Largest of several error figures; a missing one fails."""
+    values = list(values)
+    if not values or any(v is None or not math.isfinite(v) for v in values):
+        raise ValueError("a figure is missing")
+    return max(values)
+
+
+def crossings(t, v, level, rising):
+    """Times at which v crosses level in one direction, linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    if rising:
+        index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        index = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    fraction = v[index] / (v[index] - v[index + 1])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def sample(t, v, times):
+    """Values of a waveform at given times; a time outside the record fails."""
+    t = np.asarray(t, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise ValueError("sample time outside the record")
+    return np.interp(times, t, np.asarray(v, dtype=float))
