@@ -2,7 +2,6 @@
 
 PYTHON ?= python3
 CORNER ?= tt
-PERIODS ?= 192
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -16,9 +15,9 @@ all: cosim
 tables:
 	$(PYTHON) scripts/gmid_tables.py
 
-# whole modulator at one corner, outside sign-off
+# whole modulator at one corner, without mismatch
 sim: cosim
-	$(PYTHON) benches/loop.py --corner $(CORNER) --periods $(PERIODS)
+	signoff sim signoff/gopshare.toml loop --corner $(CORNER) --samples 0
 
 test: cosim
 	$(PYTHON) -m pytest -v tests

@@ -13,7 +13,7 @@ gopshare crosstalk between the integrators
 
 .param slot=1.5625n t0=3n delta=0.0667
 .param ti1_on=t0 ti1_w='7*slot' trst='t0+7*slot' ti2_on='t0+8*slot' ti2_w='7*slot'
-.param x1_0=0 x2_0=0 u0=0 vcmi0=0.3
+.param x1_0=0 x2_0=0 u0=0 vcmi0=0.3 cmc0=0.45
 .param lv0=0 lv1=0 lv2=0 lv3=0 lv4=0 lv5=0 lv6=0 lv7=0 lv8=0 lv9=0 lv10=0 lv11=0 lv12=0 lv13=0 lv14=0
 
 * supplies, references and bias through their source impedances
@@ -32,7 +32,8 @@ ibias 0 ibias 10u
 ribias 0 ibias 10meg
 
 * logic lines at the logic's level, 50 ps edges
-vrst l_rst 0 pulse(0 {vdd} {trst} 50p 50p {slot-50p} 1u)
+* the OTA starts in ph_rst, as after slot 0 or 8 of the loop
+vrst l_rst 0 pwl(0 {vdd} {t0} {vdd} {t0+50p} 0 {trst} 0 {trst+50p} {vdd} {trst+slot} {vdd} {trst+slot+50p} 0)
 vi1 l_i1 0 pulse(0 {vdd} {ti1_on} 50p 50p {ti1_w-50p} 1u)
 vi2 l_i2 0 pulse(0 {vdd} {ti2_on} 50p 50p {ti2_w-50p} 1u)
 vdaco l_daco 0 pulse(0 {vdd} {ti1_on} 50p 50p 1u 2u)
@@ -85,10 +86,20 @@ xnsn x2on 0 cap_cmim w=12.9u l=12.9u
 * integrator states before the step
 .ic v(x1p)={0.6+x1_0/2} v(x1n)={0.6-x1_0/2} v(x2p)={0.6+x2_0/2} v(x2n)={0.6-x2_0/2}
 .ic v(up)={0.6+u0/2} v(un)={0.6-u0/2} v(s1p)={vcmi0} v(s1n)={vcmi0} v(s2p)={vcmi0} v(s2n)={vcmi0}
+* common-mode feedback in its steady state: cmc at vbcm, outputs and bank plates at vcm
+.ic v(xcore.cmc)={cmc0} v(xcore.outp)=0.6 v(xcore.outn)=0.6
+.ic v(xcore.xcmfb.cam)={cmc0} v(xcore.xcmfb.cbm)={cmc0}
+.ic v(xcore.xcmfb.ap)=0.6 v(xcore.xcmfb.an)=0.6 v(xcore.xcmfb.bp)=0.6 v(xcore.xcmfb.bn)=0.6
 .ic v(x2op)={0.6+x2_0/2} v(x2on)={0.6-x2_0/2} v(xint2.c2p)=0.6 v(xint2.c2n)=0.6
 
 .control
 set num_threads=1
+
+* take the CMFB reference of this corner from an operating point
+op
+let cmc_start = v(vbcm)
+set cmc_value = "$&cmc_start"
+alterparam cmc0 = $cmc_value
 
 * integrator 1 steps by -2 delta and by +2 delta; x2 starts at 0 both times
 foreach case 1 2
@@ -110,22 +121,26 @@ foreach case 1 2
   alterparam lv5=1
   alterparam lv6=1
   reset
-  tran 10p 32n 0 50p
-  meas tran x1a find v(x1p,x1n) at=2.9n
-  meas tran x1b find v(x1p,x1n) at=14n
-  meas tran x2a find v(x2p,x2n) at=15.4n
-  meas tran t2end when v(ph_i2)={vdd/2} fall=1
-  meas tran x2b find v(x2p,x2n) at=t2end
+  tran 10p 32n 0 200p
+  let x1d = v(x1p) - v(x1n)
+  let x2d = v(x2p) - v(x2n)
+  meas tran x1a find x1d at=2.9n
+  meas tran x1b find x1d at=14n
+  meas tran x2a find x2d at=15.4n
+  meas tran t2end when v(ph_i2)=0.5 fall=1
+  meas tran x2b find x2d at=$&t2end
+  let dx1 = x1b - x1a
+  let dx2 = x2b - x2a
   if $case = 1
-    let dx1_1 = x1b - x1a
-    let dx2_1 = x2b - x2a
+    set dx1_1 = "$&dx1"
+    set dx2_1 = "$&dx2"
   else
-    let dx1_2 = x1b - x1a
-    let dx2_2 = x2b - x2a
+    set dx1_2 = "$&dx1"
+    set dx2_2 = "$&dx2"
   end
 end
-print dx1_1 dx2_1 dx1_2 dx2_2
-let carry_ppm = 1e6 * abs(dx2_1 - dx2_2) / abs(dx1_1 - dx1_2)
+echo "x1 steps $dx1_1 $dx1_2, x2 changes $dx2_1 $dx2_2"
+let carry_ppm = 1e6 * abs($dx2_1 - ($dx2_2)) / abs($dx1_1 - ($dx1_2))
 print carry_ppm
 .endc
 .end

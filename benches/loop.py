@@ -78,9 +78,18 @@ xmod inp inn x2op x2on vrefp vrefn vcm ibias
 + l_dac0 l_dac1 l_dac2 l_dac3 l_dac4 l_dac5 l_dac6 l_dac7 l_dac8 l_dac9 l_dac10 l_dac11 l_dac12 l_dac13 l_dac14
 + cmp_p cmp_n cmp_rdy vdda vssa modulator
 
-* next stage's sampling capacitors on the x2 pins
-cx2p x2op 0 0.25p
-cx2n x2on 0 0.25p
+* next stage: 0.25 pF per side tracks the x2 pins during PH_I2 and holds after it
+xnsinv l_i2b l_i2 vdda 0 nsinv
+xnsp1 x2op l_i2 nsp 0 sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnsp2 x2op l_i2b nsp vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnsn1 x2on l_i2 nsn 0 sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnsn2 x2on l_i2b nsn vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnscp nsp 0 cap_cmim w=12.9u l=12.9u
+xnscn nsn 0 cap_cmim w=12.9u l=12.9u
+.subckt nsinv y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+.ends nsinv
 
 .options method=gear reltol=1e-4
 .control
@@ -88,7 +97,7 @@ set num_threads=1
 * XSPICE lowers trtol from 7 to 1 for the whole circuit; keep the analog default (design notes)
 set xtrtol=7
 save v(xmod.ph_trk) v(xmod.ph_i1) v(xmod.ph_i2) v(code3) v(code2) v(code1) v(code0) v(cut)
-+ v(xmod.x1p) v(xmod.x1n) v(x2op) v(x2on) v(xmod.up) v(xmod.un) v(xmod.s1p) v(xmod.s1n)
++ v(xmod.x1p) v(xmod.x1n) v(nsp) v(nsn) v(xmod.up) v(xmod.un) v(xmod.s1p) v(xmod.s1n)
 + i(vdda) i(vrefp) i(vrefn) i(vcm) v(ibias)
 * start from a power-up: every node at 0 V, supplies on at t = 0 (design notes)
 tran 50p {tstop} 0 1n uic
@@ -99,7 +108,7 @@ meas tran ivcm avg i(vcm) from={t_power} to={tstop}
 meas tran vibias avg v(ibias) from={t_power} to={tstop}
 echo "MEAS ivdda=$&ivdda irefp=$&irefp irefn=$&irefn ivcm=$&ivcm vibias=$&vibias"
 set filetype=binary
-write {raw} v(xmod.ph_trk) v(xmod.ph_i1) v(xmod.ph_i2) v(code3) v(code2) v(code1) v(code0) v(cut) v(xmod.x1p) v(xmod.x1n) v(x2op) v(x2on) v(xmod.up) v(xmod.un) v(xmod.s1p) v(xmod.s1n)
+write {raw} v(xmod.ph_trk) v(xmod.ph_i1) v(xmod.ph_i2) v(code3) v(code2) v(code1) v(code0) v(cut) v(xmod.x1p) v(xmod.x1n) v(nsp) v(nsn) v(xmod.up) v(xmod.un) v(xmod.s1p) v(xmod.s1n)
 rusage all
 .endc
 .end
@@ -170,7 +179,7 @@ def analyse(data, vdd, periods):
     i1_end = measure.crossings(t, data["v(xmod.ph_i1)"], half, rising=False)
     i2_end = measure.crossings(t, data["v(xmod.ph_i2)"], half, rising=False)
     x1 = measure.sample(t, data["v(xmod.x1p)"] - data["v(xmod.x1n)"], i1_end)
-    x2 = measure.sample(t, data["v(x2op)"] - data["v(x2on)"], i2_end)
+    x2 = measure.sample(t, data["v(nsp)"] - data["v(nsn)"], i2_end + 0.5 * SLOT)
     cs1 = measure.sample(t, (data["v(xmod.up)"] - data["v(xmod.s1p)"])
                          - (data["v(xmod.un)"] - data["v(xmod.s1n)"]), edges)
     cut = measure.crossings(t, data["v(cut)"], half, rising=True).size

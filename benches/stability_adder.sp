@@ -16,89 +16,105 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 xbias ibias pd pdb vcmi iadd vbp vbpc vbnc vbcm vdda vssa biasgen
 
-* amplifier with both loops opened by probes
-xota sng spg ap an cmg vbn iadd pd pdb vdda vssa adder_ota
-vtp spg sp dc 0 ac 0
-vtn sng sn dc 0 ac 0
-itp 0 spg dc 0 ac 0
-itn 0 sng dc 0 ac 0
-vtc cmg cmc dc 0 ac 0
-itc 0 cmg dc 0 ac 0
+* amplifier, with a probe in series with each loop
+* Each probe sits between an amplifier input (x side) and the node that the network drives (y side).
+xota snx spx ap an cmx vbn iadd pd pdb vdda vssa adder_ota
+vtp spx sp dc 0 ac 0
+vtn snx sn dc 0 ac 0
+itp 0 spx dc 0 ac 0
+itn 0 snx dc 0 ac 0
+vtc cmx cmc dc 0 ac 0
+itc 0 cmx dc 0 ac 0
 
-* summing network as in ph_add, input plates on vcm
-XCA0P sp vcm cap_cmim w=4.4u l=4.4u
-XCA1P0 sp vcm cap_cmim w=4.4u l=4.4u
-XCA1P1 sp vcm cap_cmim w=4.4u l=4.4u
-XCA2P sp vcm cap_cmim w=4.4u l=4.4u
-XCA0N sn vcm cap_cmim w=4.4u l=4.4u
-XCA1N0 sn vcm cap_cmim w=4.4u l=4.4u
-XCA1N1 sn vcm cap_cmim w=4.4u l=4.4u
-XCA2N sn vcm cap_cmim w=4.4u l=4.4u
+* summing network as in ph_add, copied from the cell
+XCA0P bp0 sp cap_cmim w=4.4u l=4.4u
+XCA0N bn0 sn cap_cmim w=4.4u l=4.4u
+XCA1P0 bp1 sp cap_cmim w=4.4u l=4.4u
+XCA1P1 bp1 sp cap_cmim w=4.4u l=4.4u
+XCA1N0 bn1 sn cap_cmim w=4.4u l=4.4u
+XCA1N1 bn1 sn cap_cmim w=4.4u l=4.4u
+XCA2P bp2 sp cap_cmim w=4.4u l=4.4u
+XCA2N bn2 sn cap_cmim w=4.4u l=4.4u
+xma0p bp0 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xma0n bn0 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xma1p bp1 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xma1n bn1 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xma2p bp2 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xma2n bn2 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XCFP0 sp ap cap_cmim w=4.4u l=4.4u
 XCFP1 sp ap cap_cmim w=4.4u l=4.4u
 XCFP2 sp ap cap_cmim w=4.4u l=4.4u
 XCFN0 sn an cap_cmim w=4.4u l=4.4u
 XCFN1 sn an cap_cmim w=4.4u l=4.4u
 XCFN2 sn an cap_cmim w=4.4u l=4.4u
-XCCP ap cmc cap_cmim w=5.8u l=5.8u
-XCCN an cmc cap_cmim w=5.8u l=5.8u
+XCCP ap cmc cap_cmim w=5u l=5u
+XCCN an cmc cap_cmim w=5u l=5u
 
-* wire loads and open reset switches, as in the cell
-xw1 sp vssa cparasitic c=7f
-xw2 sn vssa cparasitic c=7f
-xw3 ap vssa cparasitic c=9f
-xw4 an vssa cparasitic c=9f
-xw5 cmc vssa cparasitic c=3f
+* open reset switches and wire loads, as in the cell
+xmrsp sp vssa vcmi vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmrsn sn vssa vcmi vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmrap ap vssa vcm vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmran an vssa vcm vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmrc cmc vssa vbn vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xw1 sp vssa cparasitic c=5f
+xw2 sn vssa cparasitic c=5f
+xw3 ap vssa cparasitic c=5f
+xw4 an vssa cparasitic c=5f
+xw5 cmc vssa cparasitic c=2f
 
-* quantizer load, DAC tracking and comparator in reset
+* bootstrapped gate lines at their tracking level
+vga ga 0 {vdd + 0.6}
+vgb xdac.gb 0 {vdd + 0.6}
+
+* quantizer load, DAC tracking with its bottom plates on vcm, comparator in reset
 xdac ap an topp topn vdda vssa vssa vssa vssa vssa vssa vssa vdda vdda vdda vdda vdda vdda
 + vrefp vrefn vcm vdda vssa cdac4
 xcmp topp topn vssa cmp_p cmp_n cmp_rdy vdda vssa strongarm
 
-* DC paths for the floating nodes
-* They stand in for the reset that sets these nodes in every period, and are open above 10 kHz.
+* bias paths for the floating nodes
+* In the cell the reset sets these nodes every period. Here 1 Gohm paths hold them,
+* and the common-mode one drives cmc to the level that puts the outputs at vcm.
 rsp sp vcmi 1G
 rsn sn vcmi 1G
-ecm cmset 0 value={v(vbn) + 100*(0.5*(v(ap) + v(an)) - v(vcm))}
+ecm cmset 0 value={v(vbn) + 100*(0.5*(v(ap) + v(an)) - 0.6)}
 rcm cmset cmc 1G
 
 .control
 set num_threads=1
-echo "stability_adder: differential loop"
 
-* differential loop, voltage then current injection
+* differential loop, voltage injection
+echo "stability_adder: differential loop, voltage injection"
 alter vtp acmag=0.5
 alter vtn acmag=-0.5
-ac dec 40 100k 20g
-let vx = v(spg) - v(sng)
-let vy = v(sp) - v(sn)
-let tv_dm = -vy/vx
+ac dec 40 10k 20g
+let tv = -(v(sp) - v(sn))/(v(spx) - v(snx))
 alter vtp acmag=0
 alter vtn acmag=0
+
+* differential loop, current injection
+echo "stability_adder: differential loop, current injection"
 alter itp acmag=0.5
 alter itn acmag=-0.5
-ac dec 40 100k 20g
+ac dec 40 10k 20g
 let iy = i(vtp) - i(vtn)
-let ix = 1 - iy
-let ti_dm = iy/ix
-let t_dm = (ac1.tv_dm*ti_dm - 1)/(ac1.tv_dm + ti_dm + 2)
+let ti = iy/(1 - iy)
+let t_dm = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 alter itp acmag=0
 alter itn acmag=0
 
-* common-mode loop
+* common-mode loop, both injections
 echo "stability_adder: common-mode loop"
 alter vtc acmag=1
-ac dec 40 100k 20g
-let tv_cm = -v(cmc)/v(cmg)
+ac dec 40 10k 20g
+let tv = -v(cmc)/v(cmx)
 alter vtc acmag=0
 alter itc acmag=1
-ac dec 40 100k 20g
+ac dec 40 10k 20g
 let iy = i(vtc)
-let ix = 1 - iy
-let ti_cm = iy/ix
-let t_cm = (ac3.tv_cm*ti_cm - 1)/(ac3.tv_cm + ti_cm + 2)
+let ti = iy/(1 - iy)
+let t_cm = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
 
-* phase margin at the unity-gain crossing
+* unity-gain crossing and phase margin
 let mag = abs(ac2.t_dm)
 let ph = 180/pi*cph(ac2.t_dm)
 meas ac ugf_dm when mag=1 fall=1

@@ -3,38 +3,49 @@
 .subckt adder_ota inp inn outp outn cmc vbn iadd pd pdb vdda vssa
 
 * local bias from the 10 uA at iadd
-xmb1 iadd iadd vdda vdda sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; diode of every PMOS source, 10 uA, gm/ID 11 (gm/ID table, tt)
-xmb2 vbn iadd vdda vdda sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmb3 vbn vbn vssa vssa sg13_lv_nmos w=1.25u l=0.5u as=0.375p ad=0.375p ps=3.1u pd=3.1u ; diode of the sinks, 10 uA, gm/ID 11
-xmb4 vbcn iadd vdda vdda sg13_lv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmb5 vbcn vbcn vssa vssa sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; long diode, puts the sinks 0.2 V above ground
-xmb6 vbcp vbn vssa vssa sg13_lv_nmos w=1.25u l=0.5u as=0.375p ad=0.375p ps=3.1u pd=3.1u
-xmb7 vbcp vbcp vdda vdda sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; long diode, leaves the sources 0.2 V of headroom
+xmb1 iadd iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u ; unit source, 10 uA at gm/ID 12 (gm/ID table, tt)
+xmb6 vbcp vbn vssa vssa sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 10 uA from the sink replica
+xmb7 vbcp vbcp vdda vdda sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; long diode, sources keep about 0.2 V
+
+* half-circuit replica at 1/6, sets the common-mode reset level vbn
+* Every device sits at the current density and drain voltage of its copy in the amplifier,
+* so vbn is the sink gate voltage that balances the outputs at vcm at every corner.
+xmb2 rtp iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u ; one unit, as mtn
+xmrcp vbn vbcp rtp vdda sg13_lv_pmos w=4u l=0.2u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; as mcp1 at 1/6
+xmrcn1 vbn gfn rr vssa sg13_lv_nmos w=1.5u l=0.5u as=0.45p ad=0.45p ps=3.6u pd=3.6u ; as mcn1 at 1/12, one on each booster output
+xmrcn2 vbn gfp rr vssa sg13_lv_nmos w=1.5u l=0.5u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+xmb3 rr vbn vssa vssa sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; as msn at 1/18
+XCBN vbn vssa cap_cmim w=6u l=6u
 
 * power-down clamps
 xmpd1 iadd pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpd2 vbn pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xmpd3 vbcn pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpd4 vbcp pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * input pair
-xmtail tail iadd vdda vdda sg13_lv_pmos w=104u l=0.5u ng=21 as=31.2p ad=31.2p ps=208.6u pd=208.6u ; 260 uA
-xmin1 fn inp tail vdda sg13_lv_pmos w=40u l=0.2u ng=8 as=12p ad=12p ps=80.6u pd=80.6u ; 130 uA at gm/ID 13.5, gm 1.8 mS (gm/ID table, tt)
-xmin2 fp inn tail vdda sg13_lv_pmos w=40u l=0.2u ng=8 as=12p ad=12p ps=80.6u pd=80.6u ; matched half
+xmtail tail iadd vdda vdda sg13_lv_pmos w=144u l=0.5u ng=48 as=43.2p ad=43.2p ps=288.6u pd=288.6u ; 24 units, 250 uA
+xmin1 fn inp tail vdda sg13_lv_pmos w=36u l=0.13u ng=8 as=10.8p ad=10.8p ps=72.6u pd=72.6u ; 125 uA at gm/ID 15, gm 1.9 mS (own operating point, tt), L = 0.13 um for little input capacitance
+xmin2 fp inn tail vdda sg13_lv_pmos w=36u l=0.13u ng=8 as=10.8p ad=10.8p ps=72.6u pd=72.6u ; matched half
 
-* folding sinks, a third of each under the common-mode loop
-xmsn1 fn vbn vssa vssa sg13_lv_nmos w=16.25u l=0.5u ng=4 as=4.875p ad=4.875p ps=33.1u pd=33.1u ; 130 uA, gm/ID 11
-xmsn2 fn cmc vssa vssa sg13_lv_nmos w=6.25u l=0.5u ng=2 as=1.875p ad=1.875p ps=13.1u pd=13.1u ; 50 uA, gm 0.55 mS for the common-mode loop
-xmsp1 fp vbn vssa vssa sg13_lv_nmos w=16.25u l=0.5u ng=4 as=4.875p ad=4.875p ps=33.1u pd=33.1u
-xmsp2 fp cmc vssa vssa sg13_lv_nmos w=6.25u l=0.5u ng=2 as=1.875p ad=1.875p ps=13.1u pd=13.1u
+* folding sinks, all under the common-mode loop
+xmsn fn cmc vssa vssa sg13_lv_nmos w=18u l=0.5u ng=18 as=5.4p ad=5.4p ps=36.6u pd=36.6u ; 180 uA at gm/ID 10, gm 1.8 mS for the common-mode loop
+xmsp fp cmc vssa vssa sg13_lv_nmos w=18u l=0.5u ng=18 as=5.4p ad=5.4p ps=36.6u pd=36.6u ; matched half
 
-* cascodes
-xmcn1 outn vbcn fn vssa sg13_lv_nmos w=5u l=0.2u as=1.5p ad=1.5p ps=10.6u pd=10.6u ; 50 uA at gm/ID 13
-xmcn2 outp vbcn fp vssa sg13_lv_nmos w=5u l=0.2u as=1.5p ad=1.5p ps=10.6u pd=10.6u
-xmcp1 outn vbcp tn vdda sg13_lv_pmos w=16u l=0.2u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u ; 50 uA at gm/ID 13
-xmcp2 outp vbcp tp vdda sg13_lv_pmos w=16u l=0.2u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u
-xmtn tn iadd vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=40.6u pd=40.6u ; 50 uA
-xmtp tp iadd vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
+* boosted NMOS cascodes
+* The NMOS cascode alone gains under 20 at 0.3 V across it, so each gate is driven by a
+* one-transistor booster that also holds its folding node at one VGS, about 0.3 V.
+xmcn1 outn gfn fn vssa sg13_lv_nmos w=18u l=0.5u ng=4 as=5.4p ad=5.4p ps=36.6u pd=36.6u ; 60 uA at gm/ID 15, gm 0.9 mS (gm/ID table, tt)
+xmcn2 outp gfp fp vssa sg13_lv_nmos w=18u l=0.5u ng=4 as=5.4p ad=5.4p ps=36.6u pd=36.6u ; matched half
+xmgn1 gfn fn vssa vssa sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; 10 uA at gm/ID 20, VGS 0.28 V tt, 0.38 V ss_cold
+xmgn2 gfp fp vssa vssa sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; matched half
+xmgl1 gfn iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u ; one unit
+xmgl2 gfp iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u ; matched half
+
+* PMOS cascodes
+xmcp1 outn vbcp tn vdda sg13_lv_pmos w=24u l=0.2u ng=5 as=7.2p ad=7.2p ps=48.6u pd=48.6u ; 60 uA at gm/ID 15, gm/gds 43
+xmcp2 outp vbcp tp vdda sg13_lv_pmos w=24u l=0.2u ng=5 as=7.2p ad=7.2p ps=48.6u pd=48.6u ; matched half
+xmtn tn iadd vdda vdda sg13_lv_pmos w=36u l=0.5u ng=12 as=10.8p ad=10.8p ps=72.6u pd=72.6u ; 6 units, 60 uA
+xmtp tp iadd vdda vdda sg13_lv_pmos w=36u l=0.5u ng=12 as=10.8p ad=10.8p ps=72.6u pd=72.6u ; matched half
 
 * wire loads
 xw1 fn vssa cparasitic c=3f
@@ -42,56 +53,61 @@ xw2 fp vssa cparasitic c=3f
 xw3 outp vssa cparasitic c=3f
 xw4 outn vssa cparasitic c=3f
 xw5 iadd vssa cparasitic c=5f
+xw6 vbn vssa cparasitic c=3f
 .ends adder_ota
 
 .subckt adder up un x1p x1n x2p x2n ap an vcm vcmi iadd
 + ph_trkd ph_trkdb ph_ca2 ph_ca2b ph_i1 ph_i1b ph_add ph_addb ph_addd ph_adddb pd pdb vdda vssa
 
-* amplifier, the summing node sp feeds the inverting input for ap
+* amplifier, sp drives the inverting input for ap
 xota sn sp ap an cmc vbn iadd pd pdb vdda vssa adder_ota
 
-* input sampling, Ca0 = 1 unit
+* Ca0, input sampling
 * ph_trkd opens this switch after the reset has released the summing node (bottom-plate sampling).
-xmt0p1 up ph_trkd bp0 vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 30 fF, tau under 20 ps
-xmt0p2 up ph_trkdb bp0 vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmt0n1 un ph_trkd bn0 vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmt0n2 un ph_trkdb bn0 vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmt0p1 up ph_trkd bp0 vssa sg13_lv_nmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u ; 30 fF through 12 kohm at ss_cold, 8 tau in the 3.1 ns of tracking
+xmt0p2 up ph_trkdb bp0 vdda sg13_lv_pmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmt0n1 un ph_trkd bn0 vssa sg13_lv_nmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xmt0n2 un ph_trkdb bn0 vdda sg13_lv_pmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 XCA0P bp0 sp cap_cmim w=4.4u l=4.4u
 XCA0N bn0 sn cap_cmim w=4.4u l=4.4u
 
-* x1 tracking, Ca1 = 2 units
-xmt1p1 x1p ph_i1 bp1 vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmt1p2 x1p ph_i1b bp1 vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmt1n1 x1n ph_i1 bn1 vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmt1n2 x1n ph_i1b bn1 vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* Ca1, x1 tracking
+xmt1p1 x1p ph_i1 bp1 vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 60 fF through 18 kohm at ss_cold, 10 tau in 11 ns
+xmt1p2 x1p ph_i1b bp1 vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmt1n1 x1n ph_i1 bn1 vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmt1n2 x1n ph_i1b bn1 vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XCA1P0 bp1 sp cap_cmim w=4.4u l=4.4u
 XCA1P1 bp1 sp cap_cmim w=4.4u l=4.4u
 XCA1N0 bn1 sn cap_cmim w=4.4u l=4.4u
 XCA1N1 bn1 sn cap_cmim w=4.4u l=4.4u
 
-* x2 tracking, Ca2 = 1 unit
-xmt2p1 x2p ph_ca2 bp2 vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmt2p2 x2p ph_ca2b bp2 vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmt2n1 x2n ph_ca2 bn2 vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmt2n2 x2n ph_ca2b bn2 vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* Ca2, x2 tracking
+xmt2p1 x2p ph_ca2 bp2 vssa sg13_lv_nmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u ; 30 fF through 12 kohm at ss_cold, 12 tau in 4.7 ns
+xmt2p2 x2p ph_ca2b bp2 vdda sg13_lv_pmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmt2n1 x2n ph_ca2 bn2 vssa sg13_lv_nmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xmt2n2 x2n ph_ca2b bn2 vdda sg13_lv_pmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 XCA2P bp2 sp cap_cmim w=4.4u l=4.4u
 XCA2N bn2 sn cap_cmim w=4.4u l=4.4u
 
 * input plates to vcm while adding
-xma0p1 bp0 ph_addd vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xma0p2 bp0 ph_adddb vcm vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xma0n1 bn0 ph_addd vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xma0n2 bn0 ph_adddb vcm vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xma1p1 bp1 ph_addd vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xma1p2 bp1 ph_adddb vcm vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xma1n1 bn1 ph_addd vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xma1n2 bn1 ph_adddb vcm vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xma2p1 bp2 ph_addd vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xma2p2 bp2 ph_adddb vcm vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xma2n1 bn2 ph_addd vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xma2n2 bn2 ph_adddb vcm vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* NMOS on a second bootstrapped line, ga, lifted by vcm while ph_addd is high, for the same reason
+xma0p bp0 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 30 to 60 fF through about 0.5 kohm at ss_cold
+xma0n bn0 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xma1p bp1 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xma1n bn1 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xma2p bp2 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xma2n bn2 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* feedback, Caf = 3 units
+* bootstrap for ga
+XCG cgt cgb cap_cmim w=8u l=8u
+xmh1 cgb ph_adddb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmh2 cgt ga vdda cgt sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmh3 gad ph_adddb vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmh4 ga vdda gad vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmh5 ga ph_adddb cgt cgt sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmh6 cgb ga vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* Caf, feedback
 XCFP0 sp ap cap_cmim w=4.4u l=4.4u
 XCFP1 sp ap cap_cmim w=4.4u l=4.4u
 XCFP2 sp ap cap_cmim w=4.4u l=4.4u
@@ -100,19 +116,28 @@ XCFN1 sn an cap_cmim w=4.4u l=4.4u
 XCFN2 sn an cap_cmim w=4.4u l=4.4u
 
 * common-mode sense capacitors
-XCCP ap cmc cap_cmim w=5.8u l=5.8u
-XCCN an cmc cap_cmim w=5.8u l=5.8u
+XCCP ap cmc cap_cmim w=5u l=5u
+XCCN an cmc cap_cmim w=5u l=5u
 
-* reset outside ph_add, summing nodes to vcmi, outputs to vcm, sense capacitors to their bias
-* Forcing cmc to vbn every period precharges the sense capacitors to their operating voltages.
-xmrsp sp ph_addb vcmi vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* reset outside ph_add
+* The outputs sit at 0.6 V, where a transmission gate is about 20 kohm at ss_cold and the
+* amplifier would pull them away. Their switches are NMOS on a bootstrapped line, gr,
+* lifted by vcm while ph_add is low. Forcing cmc to the sink replica every period
+* precharges the sense capacitors, so the common-mode loop starts each ph_add balanced.
+xmrsp sp ph_addb vcmi vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; vcmi near 0.3 V, NMOS alone
 xmrsn sn ph_addb vcmi vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmrap1 ap ph_addb vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmrap2 ap ph_add vcm vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmran1 an ph_addb vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmran2 an ph_add vcm vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmrc1 cmc ph_addb vbn vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmrc2 cmc ph_add vbn vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmrap ap gr vcm vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u ; about 0.2 kohm at ss_cold, 10 uA of pull holds 2 mV
+xmran an gr vcm vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmrc cmc gr vbn vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* bootstrap for gr
+XCR crt crb cap_cmim w=8u l=8u
+xmg1 crb ph_addd vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmg2 crt gr vdda crt sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmg3 grd ph_addd vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmg4 gr vdda grd vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmg5 gr ph_addd crt crt sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmg6 crb gr vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * same in power-down, whatever the phase lines do
 xmpap ap pd vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -127,4 +152,6 @@ xw4 an vssa cparasitic c=5f
 xw5 cmc vssa cparasitic c=2f
 xw6 bp1 vssa cparasitic c=3f
 xw7 bn1 vssa cparasitic c=3f
+xw8 gr vssa cparasitic c=5f
+xw9 ga vssa cparasitic c=5f
 .ends adder

@@ -1,7 +1,8 @@
 * Bootstrapped input switch
 .subckt bootswitch in out ckb vdda vssa
 * sampling switch
-* ron about 60 ohm at ss_cold with a full-VDD gate drive, so (50+60) ohm x 0.55 pF = 60 ps, well under 0.2 ns
+* switch table, ss_cold: 1.6 kohm um at 0.83 V of gate drive; the boosted gate gives about
+* 0.9 V, so 20 um is about 70 ohm and (50 + 70) ohm x 0.55 pF = 66 ps, well under 0.2 ns
 xmsw out g in vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=3.0p ad=3.0p ps=24u pd=24u
 
 * bootstrap capacitor

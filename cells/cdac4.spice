@@ -3,10 +3,19 @@
 .subckt cdac4 ap an topp topn ph_add ph_addb up2 up1 up0 dn2 dn1 dn0 up2b up1b up0b dn2b dn1b dn0b vrefp vrefn vcm vdda vssa
 
 * top-plate sampling switches
-xmsp1 ap ph_add topp vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; ron about 0.5 kohm with 0.2 pF, tau 0.1 ns against 4.7 ns of tracking
-xmsp2 ap ph_addb topp vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmsn1 an ph_add topn vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmsn2 an ph_addb topn vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* A transmission gate passes 0.6 V poorly at 1.08 V (36 kohm for 1/2 um at ss_cold), so both
+* switches are NMOS with one bootstrapped gate line, lifted by vcm while ph_add is high.
+xmsp ap gb topp vssa sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u ; VGS about VDD, 0.3 kohm at ss_cold with 0.2 pF, tau 60 ps
+xmsn an gb topn vssa sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+
+* bootstrap for gb
+XCB cbt cbb cap_cmim w=8u l=8u
+xmb1 cbb ph_addb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmb2 cbt gb vdda cbt sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmb3 gbd ph_addb vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; gb falls in about 50 ps, which sets the sampling edge
+xmb4 gb vdda gbd vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmb5 gb ph_addb cbt cbt sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmb6 cbb gb vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * group 2, p side
 XCP20 topp bp2 cap_cmim w=2u l=2u
@@ -85,4 +94,5 @@ xw5 bp1 vssa cparasitic c=2f
 xw6 bn1 vssa cparasitic c=2f
 xw7 bp0 vssa cparasitic c=1f
 xw8 bn0 vssa cparasitic c=1f
+xw9 gb vssa cparasitic c=5f
 .ends cdac4

@@ -7,16 +7,18 @@ xcip s1p x1p cap_cmim w=18.2u l=18.2u
 xcin s1n x1n cap_cmim w=18.2u l=18.2u
 
 * bottom-plate switches to vcmi, opened first
-* vgs = 0.78 V at ss_cold; 10 um gives about 100 ohm, tau 0.1 ns on 1 pF
+* switch table: 2.1 kohm um at 0.3 V, ss_cold; 10 um gives 210 ohm, tau 0.2 ns on 1 pF
 xmbp s1p ph_trk vcmi vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
 xmbn s1n ph_trk vcmi vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
 
 * input plates to vcm during ph_i1
-* transmission gate at 0.6 V +- 0.25 V; about 150 ohm at tt, 75 ps on 0.5 pF
-xmvpn up ph_i1 vcm vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=11u pd=11u
-xmvpp up ph_i1b vcm vdda sg13_lv_pmos w=16u l=0.13u ng=4 as=2.4p ad=2.4p ps=20u pd=20u
-xmvnn un ph_i1 vcm vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=11u pd=11u
-xmvnp un ph_i1b vcm vdda sg13_lv_pmos w=16u l=0.13u ng=4 as=2.4p ad=2.4p ps=20u pd=20u
+* At 0.6 V and ss_cold the switch table gives 61 kohm um for the PMOS and 540 kohm um
+* for the NMOS, so the PMOS carries it: 40 um is 1.5 kohm, tau 0.8 ns on 0.5 pF, which
+* is 14 time constants of the 10.9 ns phase. The NMOS helps at tt and ff_hot.
+xmvpn up ph_i1 vcm vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
+xmvpp up ph_i1b vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4 as=6p ad=6p ps=48u pd=48u
+xmvnn un ph_i1 vcm vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
+xmvnp un ph_i1b vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4 as=6p ad=6p ps=48u pd=48u
 
 * wire loads, with the capacitors' bottom-plate share
 xw1 s1p vssa cparasitic c=20f

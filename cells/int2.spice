@@ -7,28 +7,31 @@ xcip s2p x2p cap_cmim w=11.5u l=11.5u
 xcin s2n x2n cap_cmim w=11.5u l=11.5u
 
 * bottom-plate switches to vcmi, opened on the early edge of ph_i1
+* switch table: 2.1 kohm um at 0.3 V, ss_cold; 530 ohm on 0.4 pF is 0.2 ns
 xmbp s2p ph_i1e vcmi vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmbn s2n ph_i1e vcmi vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
+* The transmission gates below sit at 0.6 V +- 0.1 V. The switch table gives 61 kohm um
+* for the PMOS at ss_cold, so each has a 20 um PMOS: 3 kohm, 0.6 ns on 0.2 pF.
+
 * cs2 tracks x1 during ph_i1, released on the delayed edge
-* about 400 ohm at ss_cold mid-rail, 80 ps on 0.2 pF
 xmtpn c2p ph_i1d x1p vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmtpp c2p ph_i1db x1p vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=11u pd=11u
+xmtpp c2p ph_i1db x1p vdda sg13_lv_pmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd=26u
 xmtnn c2n ph_i1d x1n vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmtnp c2n ph_i1db x1n vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=11u pd=11u
+xmtnp c2n ph_i1db x1n vdda sg13_lv_pmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd=26u
 
 * input plates to vcm during ph_i2
 xmvpn c2p ph_i2 vcm vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmvpp c2p ph_i2b vcm vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=11u pd=11u
+xmvpp c2p ph_i2b vcm vdda sg13_lv_pmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd=26u
 xmvnn c2n ph_i2 vcm vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmvnp c2n ph_i2b vcm vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=11u pd=11u
+xmvnp c2n ph_i2b vcm vdda sg13_lv_pmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd=26u
 
-* x2 pin switches, closed in ph_i2
+* x2 pin switches, closed in ph_i2, into 0.25 pF of the next stage
 * the next stage must track during ph_i2 and sample before this switch opens
 xmxpn x2op ph_i2 x2p vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmxpp x2op ph_i2b x2p vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=11u pd=11u
+xmxpp x2op ph_i2b x2p vdda sg13_lv_pmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd=26u
 xmxnn x2on ph_i2 x2n vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmxnp x2on ph_i2b x2n vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=11u pd=11u
+xmxnp x2on ph_i2b x2n vdda sg13_lv_pmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd=26u
 
 * wire loads
 xw1 s2p vssa cparasitic c=10f

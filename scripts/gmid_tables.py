@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Sizing tables for sg13_lv MOS
 
-Writes tables/gmid_<corner>_<nmos|pmos>.csv and tables/inverter_delay.csv.
+Writes tables/gmid_<corner>_<nmos|pmos>.csv, tables/inverter_delay.csv and
+tables/switch_ron.csv.
 """
 import csv
 import os
@@ -146,6 +147,31 @@ def inverter_delays(corner, workdir):
     return rows
 
 
+def switch_resistance(corner, workdir):
+    """On-resistance times width of a minimum-length switch, gate at the rail, by source level."""
+    mos, cap, vdd, temp = CORNERS[corner]
+    w = WIDTH_UM
+    sd = f"as={w * 0.3:.3f}p ad={w * 0.3:.3f}p ps={2 * (w + 0.3):.2f}u pd={2 * (w + 0.3):.2f}u"
+    rows = []
+    for level in [0.25, 0.3, 0.45, 0.6, 0.75, 0.95]:
+        deck = (f"switch resistance\n{header(corner)}"
+                f"vg gn 0 {vdd}\nvgp gp 0 0\nvb vb 0 {vdd}\n"
+                f"vs s 0 {level}\nvd d 0 {level + 0.01}\n"
+                f"vsp sp 0 {level}\nvdp dp 0 {level + 0.01}\n"
+                f"xn d gn s 0 sg13_lv_nmos w={w}u l=0.13u {sd}\n"
+                f"xp dp gp sp vb sg13_lv_pmos w={w}u l=0.13u {sd}\n"
+                ".control\nop\necho RESULT $&i(vd) $&i(vdp)\n.endc\n.end\n")
+        out = run_ngspice(deck, workdir)
+        line = [l for l in out.splitlines() if l.startswith("RESULT")]
+        if not line:
+            raise RuntimeError("switch measure failed")
+        i_n, i_p = (abs(float(x)) for x in line[0].split()[1:])
+        rows.append({"corner": corner, "level_v": level,
+                     "nmos_ohm_um": round(0.01 / i_n * w, 1) if i_n > 0 else "",
+                     "pmos_ohm_um": round(0.01 / i_p * w, 1) if i_p > 0 else ""})
+    return rows
+
+
 def write_csv(path, rows, note):
     with open(path, "w", newline="") as f:
         f.write(f"# {note}\n")
@@ -169,6 +195,11 @@ def main():
             print(f"inverter delays {corner}", flush=True)
             delays += inverter_delays(corner, workdir)
         write_csv(os.path.join(out_dir, "inverter_delay.csv"), delays, note)
+        switches = []
+        for corner in CORNERS:
+            print(f"switch resistance {corner}", flush=True)
+            switches += switch_resistance(corner, workdir)
+        write_csv(os.path.join(out_dir, "switch_ron.csv"), switches, note)
     print("tables written to tables/")
 
 

@@ -1,0 +1,64 @@
+Design notes
+============
+
+Each entry is a failure met while the modulator was built, with its cause and the fix.
+
+Loop simulation time
+--------------------
+
+The first loop runs took 2.1 s of CPU per simulated nanosecond, so 192 periods would have
+needed about 2.8 hours against the 30 to 45 minutes planned. Device evaluation of the PSP
+models took 88% of the time (about 11 us per MOSFET and Newton iteration), and the time step
+was held small everywhere for three reasons:
+
+* XSPICE lowers the transient tolerance trtol from 7 to 1 for the whole circuit as soon as one
+  code model (d_cosim and its bridges) is present. The loop deck sets ``xtrtol=7``, which gives
+  the analog circuit the same truncation-error control as every other bench of the project.
+  reltol stays at 1e-4.
+* ngspice caps the step at the print step unless a maximum step is given. The loop deck gives
+  1 ns and lets the truncation error decide.
+* A 20 fF capacitor on the CLK pin made every clock edge a stiff RC event. A logic input pin
+  has a few femtofarads, which with the 50 ohm source is a time constant of well under 1 ps, so
+  the pin is now modelled by its source resistance alone.
+
+Each clock edge still costs about ten time points, because every event of the logic forces an
+analog breakpoint. The switch drivers lost 44 MOSFETs (the delayed copies now use two extra
+inverters, and each feedback DAC unit has one driver: the p-side plate drives the gates of the
+n-side pair). The record was then cut from 192 to 136 periods. With 136 periods the judged
+sinc2 outputs are periods 63 to 135, the ideal loop reads 59.8 dB, a one-period slip still
+reads 38 dB and fails the row, but a one-slot skew lowers the figure by only 2 dB, because a
+shorter arc of the tone lets the offset fit absorb a small delay (tests/test_measure.py).
+
+Operating point of the whole modulator
+---------------------------------------
+
+The operating point of the complete modulator does not converge (gmin and source stepping and
+the transient operating point all fail), although every subset without either the adder or the
+comparator converges. The loop therefore starts from a power-up: every node at 0 V and the
+supplies on at t = 0 (``uic``). The bias, the two common-mode loops and the integrators must
+settle within the 33 periods before the first judged code.
+
+Settling bench reference
+------------------------
+
+The DAC lines and the phase edges move the floating integrator nodes (s1p, x1p) a few hundred
+picoseconds before the core's switches connect the OTA, so the value at the phase edge is not
+the state before the step. The settling figure counts the step from the integrator's state one
+slot before the phase.
+
+Logic co-simulation
+-------------------
+
+* The stock d_cosim shim of ngspice tests output bits with ``1 << i`` on an int, which breaks
+  outputs above bit 31. The wrapper has 35 outputs, so rtl/rtl.mk builds a copy of the shim
+  with 64-bit shifts.
+* Verilator starts every register at 0, not at its reset value, so every bench holds rst_n low
+  from t = 0.
+
+Kit models
+----------
+
+A single finger much wider than 10 um gives wrong currents in the kit's PSP model. At tt, a
+PMOS of W = 80 um and L = 0.5 um with one finger carried 58 uA where the same device with
+ng = 8 carried 709 uA, eight times the 88.6 uA of a 10 um finger. No finger in the
+modulator is wider than 10 um.
