@@ -91,9 +91,9 @@ xnsn x2on 0 cap_cmim w=12.9u l=12.9u
 .control
 set num_threads=1
 
-* take the CMFB reference of this corner from an operating point
-op
-let cmc_start = v(vbcm)
+* take the CMFB reference of this corner from a short first run
+tran 10p 50p
+let cmc_start = v(vbcm)[0]
 set cmc_value = "$&cmc_start"
 alterparam cmc0 = $cmc_value
 let delta = 0.0667

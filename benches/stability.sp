@@ -3,6 +3,9 @@
 .include ../cells/ota.spice
 .include ../cells/cmfb.spice
 .include ../cells/core.spice
+.include ../cells/adder.spice
+.include ../cells/cdac4.spice
+.include ../cells/strongarm.spice
 
 * supplies, bias current and references
 vdd vdda 0 {vdd}
@@ -84,6 +87,80 @@ ccop gop xcore.outp 1e-18
 ccon gon xcore.outn 1e-18
 
 .csparam vsup={vdd}
+
+
+* adder loops in the summing phase; its instances and nodes carry a_
+* supplies, references and bias
+va_ss vssa 0 0
+va_cm a_vcm 0 0.6
+va_rp a_vrefp 0 0.95
+va_rn a_vrefn 0 0.25
+ia_bias vdda a_ibias 10u
+va_pd a_pd 0 0
+va_pdb a_pdb 0 {vdd}
+xa_bias a_ibias a_pd a_pdb a_vcmi a_iadd a_vbp a_vbpc a_vbnc a_vbcm vdda vssa biasgen
+
+* amplifier, with a probe in series with each loop
+* Each probe sits between an amplifier input (x side) and the node that the network drives (y side).
+xa_ota a_snx a_spx a_ap a_an a_cmx a_vbn a_iadd a_pd a_pdb vdda vssa adder_ota
+va_tp a_spx a_sp dc 0 ac 0
+va_tn a_snx a_sn dc 0 ac 0
+ia_tp 0 a_spx dc 0 ac 0
+ia_tn 0 a_snx dc 0 ac 0
+va_tc a_cmx a_cmc dc 0 ac 0
+ia_tc 0 a_cmx dc 0 ac 0
+
+* summing network as in ph_add, copied from the cell
+Xa_CA0P a_bp0 a_sp cap_cmim w=4.4u l=4.4u
+Xa_CA0N a_bn0 a_sn cap_cmim w=4.4u l=4.4u
+Xa_CA1P0 a_bp1 a_sp cap_cmim w=4.4u l=4.4u
+Xa_CA1P1 a_bp1 a_sp cap_cmim w=4.4u l=4.4u
+Xa_CA1N0 a_bn1 a_sn cap_cmim w=4.4u l=4.4u
+Xa_CA1N1 a_bn1 a_sn cap_cmim w=4.4u l=4.4u
+Xa_CA2P a_bp2 a_sp cap_cmim w=4.4u l=4.4u
+Xa_CA2N a_bn2 a_sn cap_cmim w=4.4u l=4.4u
+xa_ma0p a_bp0 a_ga a_vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xa_ma0n a_bn0 a_ga a_vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xa_ma1p a_bp1 a_ga a_vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xa_ma1n a_bn1 a_ga a_vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xa_ma2p a_bp2 a_ga a_vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xa_ma2n a_bn2 a_ga a_vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+Xa_CFP0 a_sp a_ap cap_cmim w=4.4u l=4.4u
+Xa_CFP1 a_sp a_ap cap_cmim w=4.4u l=4.4u
+Xa_CFP2 a_sp a_ap cap_cmim w=4.4u l=4.4u
+Xa_CFN0 a_sn a_an cap_cmim w=4.4u l=4.4u
+Xa_CFN1 a_sn a_an cap_cmim w=4.4u l=4.4u
+Xa_CFN2 a_sn a_an cap_cmim w=4.4u l=4.4u
+Xa_CCP a_ap a_cmc cap_cmim w=5u l=5u
+Xa_CCN a_an a_cmc cap_cmim w=5u l=5u
+
+* open reset switches and wire loads, as in the cell
+xa_mrsp a_sp vssa a_vcmi vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xa_mrsn a_sn vssa a_vcmi vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xa_mrap a_ap vssa a_vcm vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xa_mran a_an vssa a_vcm vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xa_mrc a_cmc vssa a_vbn vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xa_w1 a_sp vssa cparasitic c=5f
+xa_w2 a_sn vssa cparasitic c=5f
+xa_w3 a_ap vssa cparasitic c=5f
+xa_w4 a_an vssa cparasitic c=5f
+xa_w5 a_cmc vssa cparasitic c=2f
+
+* bootstrapped gate lines at their tracking level
+va_ga a_ga 0 {vdd + 0.6}
+va_gb xa_dac.gb 0 {vdd + 0.6}
+
+* quantizer load, DAC tracking with its bottom plates on vcm, comparator in reset
+xa_dac a_ap a_an a_topp a_topn vdda vssa vssa vssa vssa vssa vssa vssa vdda vdda vdda vdda vdda vdda a_vrefp a_vrefn a_vcm vdda vssa cdac4
+xa_cmp a_topp a_topn vssa a_cmp_p a_cmp_n a_cmp_rdy vdda vssa strongarm
+
+* bias paths for the floating nodes
+* In the cell the reset sets these nodes every period. Here 1 Gohm paths hold them,
+* and the common-mode one drives cmc to the level that puts the outputs at vcm.
+ra_sp a_sp a_vcmi 1G
+ra_sn a_sn a_vcmi 1G
+ea_cm a_cmset 0 value={v(a_vbn) + 100*(0.5*(v(a_ap) + v(a_an)) - 0.6)}
+ra_cm a_cmset a_cmc 1G
 
 .control
 set num_threads=1
@@ -188,5 +265,58 @@ alter vcmt acmag = 0
 alter ccop c = 1e-18
 alter ccon c = 1e-18
 print pm_cmfb_shared_deg
+
+* adder loops
+* differential loop, voltage injection
+echo "stability: adder differential loop, voltage injection"
+alter va_tp acmag=0.5
+alter va_tn acmag=-0.5
+ac dec 40 10k 20g
+let tv = -(v(a_sp) - v(a_sn))/(v(a_spx) - v(a_snx))
+alter va_tp acmag=0
+alter va_tn acmag=0
+
+* differential loop, current injection
+echo "stability: adder differential loop, current injection"
+alter ia_tp acmag=0.5
+alter ia_tn acmag=-0.5
+ac dec 40 10k 20g
+let iy = i(va_tp) - i(va_tn)
+let ti = iy/(1 - iy)
+let t_dm = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+alter ia_tp acmag=0
+alter ia_tn acmag=0
+
+* common-mode loop, both injections
+echo "stability: adder common-mode loop"
+alter va_tc acmag=1
+ac dec 40 10k 20g
+let tv = -v(a_cmc)/v(a_cmx)
+alter va_tc acmag=0
+alter ia_tc acmag=1
+ac dec 40 10k 20g
+let iy = i(va_tc)
+let ti = iy/(1 - iy)
+let t_cm = (ac9.tv*ti - 1)/(ac9.tv + ti + 2)
+
+* unity-gain crossing and phase margin
+let mag = abs(ac8.t_dm)
+let ph = 180/pi*cph(ac8.t_dm)
+meas ac ugf_dm when mag=1 fall=1
+meas ac ph_dm find ph at=ugf_dm
+let pm_adder_deg = 180 + ph_dm
+let dc_dm = db(mag[0])
+let mag = abs(t_cm)
+let ph = 180/pi*cph(t_cm)
+meas ac ugf_cm when mag=1 fall=1
+meas ac ph_cm find ph at=ugf_cm
+let pm_cmfb_adder_deg = 180 + ph_cm
+let ugf_dm_mhz = ugf_dm/1e6
+let ugf_cm_mhz = ugf_cm/1e6
+echo "adder_loop_gain_db = $&dc_dm"
+echo "ugf_adder_mhz = $&ugf_dm_mhz"
+echo "ugf_cmfb_adder_mhz = $&ugf_cm_mhz"
+echo "pm_adder_deg = $&pm_adder_deg"
+echo "pm_cmfb_adder_deg = $&pm_cmfb_adder_deg"
 .endc
 .end

@@ -56,14 +56,18 @@ def signals(t, wave, vdd):
             raise ValueError(f"{name} ends at {final:.3g} A, not a bias current")
         judged.append((name, ends, means, final, BIAS_BAND * abs(final)))
 
-    # output common mode where it is used: shared OTA at the end of each integration phase,
-    # adder when the CDAC samples it
+    # output common mode where it is used: shared OTA at the ends of ph_i2 and ph_i1, adder at
+    # the end of ph_add
+    # Sample a quarter slot before the clock edge that ends each phase, taken from the period
+    # grid, because ph_rst rises on that edge and kicks the outputs while the slow ph_i1 line
+    # is still high.
+    grid = starts[:-1][whole]
+    early = SLOT / 4
+    core_ends = np.sort(np.concatenate([grid + 8 * SLOT, grid + 16 * SLOT])) - early
     core_cm = 0.5 * (wave["outp"] + wave["outn"])
-    core_ends = np.sort(np.concatenate([measure.crossings(t, wave["ph_i1"], half, rising=False),
-                                        measure.crossings(t, wave["ph_i2"], half, rising=False)]))
     judged.append(("core_cm", core_ends, measure.sample(t, core_cm, core_ends), VCM, CM_BAND))
+    add_ends = grid + 5 * SLOT - early
     adder_cm = 0.5 * (wave["ap"] + wave["an"])
-    add_ends = measure.crossings(t, wave["ph_add"], half, rising=False)
     judged.append(("adder_cm", add_ends, measure.sample(t, adder_cm, add_ends), VCM, CM_BAND))
     return judged, starts
 
@@ -80,6 +84,15 @@ def release_windows(t, pd, half):
     return windows, asserts
 
 
+def report_signals(name, judged, release, end):
+    for label, times, values, target, band in judged:
+        try:
+            time = wakeup.settle_time(times, values, target, band, release, end)
+            print(f"{name}:   {label} settles in {time * 1e6:.4f} us")
+        except wakeup.NotSettled as error:
+            print(f"{name}:   {label} never settles, {error}")
+
+
 def judge(name, path, vdd):
     t, wave = load(path)
     half = vdd / 2
@@ -88,12 +101,14 @@ def judge(name, path, vdd):
     times = []
     for release, end in windows:
         # offset within the period that ran before power-down, if one did
-        before = starts[starts < (asserts[asserts < release][-1] if np.any(asserts < release) else release)]
+        asserted = asserts[asserts < release]
+        before = starts[starts < asserted[-1]] if asserted.size else np.empty(0)
         offset = f"slot {((release - before[-1]) % PERIOD) / SLOT:5.2f}" if before.size else "no period before"
         try:
             time, source = wakeup.wakeup_time(judged, release, end)
         except wakeup.NotSettled as error:
             print(f"{name}: release at {release * 1e6:.4f} us ({offset}): not settled, {error}")
+            report_signals(name, judged, release, end)
             times.append(None)
             continue
         print(f"{name}: release at {release * 1e6:.4f} us ({offset}): {time * 1e6:.4f} us, set by {source}")

@@ -117,12 +117,14 @@ xmnp14 bn14 bp14 vrefp vdda sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u 
 xmnn14 bn14 bp14 vrefn vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * offset group, 7.5 units (10.86 um square); its n side is driven, its p side follows
+* Switches scale with the 7.5 units. With unit-sized switches this plate took several
+* nanoseconds and left integrator 1 8 % short of its step at tt (settle bench).
 xcop s1p bop cap_cmim w=10.86u l=10.86u
-xmopp bop bon vrefp vdda sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
-xmopn bop bon vrefn vssa sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xmopp bop bon vrefp vdda sg13_lv_pmos w=9u l=0.13u ng=2 as=2.7p ad=2.7p ps=18.6u pd=18.6u
+xmopn bop bon vrefn vssa sg13_lv_nmos w=7.5u l=0.13u ng=2 as=2.25p ad=2.25p ps=15.6u pd=15.6u
 xcon s1n bon cap_cmim w=10.86u l=10.86u
-xmonp bon dob vrefp vdda sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=3u pd=3u
-xmonn bon dob vrefn vssa sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xmonp bon dob vrefp vdda sg13_lv_pmos w=4.5u l=0.13u as=1.35p ad=1.35p ps=9.6u pd=9.6u
+xmonn bon dob vrefn vssa sg13_lv_nmos w=2.25u l=0.13u as=0.68p ad=0.68p ps=5.1u pd=5.1u
 
 * wire loads of the reference rails
 xwrp vrefp vssa cparasitic c=40f

@@ -1,7 +1,8 @@
 * Switch drivers
 * Inverter chains between the logic and the switch gates. Sizes from the
-* inverter delay table: a 0.3/0.6 um stage drives 20 fF in 130 ps at tt,
-* a 2/4 um stage drives 200 fF in about 250 ps at ss_cold.
+* inverter delay table: a 0.3/0.6 um stage drives 20 fF in 130 ps at tt and
+* 210 ps at ss_cold; a 2.4/4.8 um stage drives 200 fF in 150 ps at tt and
+* 220 ps at ss_cold.
 
 * inverter
 .subckt drvinv a y vdda vssa wn=0.3u wp=0.6u
@@ -21,22 +22,27 @@ x1 in outb vdda vssa drvinv wn=0.5u wp=1u
 x2 outb out vdda vssa drvinv wn=1.5u wp=3u
 .ends drvmed
 
-* heavy line, up to about 200 fF of gates
-* the first stage is 1/2 um so that the 4/8 um stage sees a fanout of four
+* heavy line, up to about 300 fF of gates on each polarity
+* Both outputs come from 4/8 um stages (inverter table: 145 ps into 200 fF at tt for
+* 2.4/4.8 um). A complement taken from the small first stage took 1.9 ns at ss_cold.
 .subckt drvbig in out outb vdda vssa
-x1 in outb vdda vssa drvinv wn=1u wp=2u
-x2 outb out vdda vssa drvinv wn=4u wp=8u
+x1 in a vdda vssa drvinv wn=1u wp=2u
+x2 a out vdda vssa drvinv wn=4u wp=8u
+x3 out outb vdda vssa drvinv wn=4u wp=8u
+xw1 a vssa cparasitic c=2f
 .ends drvbig
 
-* early and delayed copies of one line
-* the two extra stages put the delayed edges about 100 ps behind the early ones at ff_hot,
-* so that a top-plate switch always opens after its bottom-plate switch
+* early and delayed copies of one line, each with its complement
+* The early pair drives the core and the bottom-plate switches (up to 300 fF a side), so
+* both come from 4/8 um stages. The delayed pair is two stages later, about 100 ps at
+* ff_hot, so that a top-plate switch always opens after its bottom-plate switch.
 .subckt drvdly in e eb d db vdda vssa
-x1 in eb vdda vssa drvinv wn=0.6u wp=1.2u
-x2 eb e vdda vssa drvinv wn=2u wp=4u
-x3 e db vdda vssa drvinv wn=0.5u wp=1u
-x4 db d vdda vssa drvinv wn=2u wp=4u
-xw1 db vssa cparasitic c=3f
+x1 in a vdda vssa drvinv wn=1u wp=2u
+x2 a e vdda vssa drvinv wn=4u wp=8u
+x3 e eb vdda vssa drvinv wn=4u wp=8u
+x4 eb d vdda vssa drvinv wn=2u wp=4u
+x5 d db vdda vssa drvinv wn=2u wp=4u
+xw1 a vssa cparasitic c=2f
 .ends drvdly
 
 * phase lines, comparator clock and power-down
@@ -84,7 +90,8 @@ xdn1 l_dn1 dn1 dn1b vdda vssa drvdac
 xdn0 l_dn0 dn0 dn0b vdda vssa drvdac
 
 * feedback DAC units and offset group
-xdo l_daco dob vdda vssa drvinv wn=0.3u wp=0.6u
+* the offset line drives 7 um of gates
+xdo l_daco dob vdda vssa drvinv wn=1u wp=2u
 xd0 l_dac0 db0 vdda vssa drvinv wn=0.3u wp=0.6u
 xd1 l_dac1 db1 vdda vssa drvinv wn=0.3u wp=0.6u
 xd2 l_dac2 db2 vdda vssa drvinv wn=0.3u wp=0.6u

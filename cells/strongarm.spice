@@ -27,11 +27,13 @@ xmed dip clk din vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * node buffers
 * Every later gate hangs on these, so xa and xb see the same load whatever the held state is.
-* Strong pull-downs keep the switching point low, so the common-mode fall of xa and xb does not pass.
-xmia1 ia xa vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmia2 ia xa vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmib1 ib xb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmib2 ib xb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* The 2/0.6 um ratio puts their switching point near 0.35 V, below the 0.5 V at which xa and
+* xb hang together for a residue under 0.2 mV, so neither buffer fires before the latch has
+* resolved (own transient, tt and ss_cold).
+xmia1 ia xa vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xmia2 ia xa vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmib1 ib xb vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xmib2 ib xb vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * set/reset latch, NOR pair
 xmsa1 sa ib vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
@@ -50,7 +52,6 @@ xmon1 outn q vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmon2 outn q vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * decided, once a node has fallen and the held latch agrees with it
-* A common-mode dip sets both ia and ib, which clears both q and qb and keeps decided low.
 * Two matched NAND gates keep the loads of ia and ib equal, to avoid an offset that depends on the held state.
 xmna1 na ia vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmna2 na q vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -65,11 +66,14 @@ xmdc2 decided nb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=
 xmdc3 decided na ddc vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmdc4 ddc nb vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* ready, falls as soon as the comparator is reset
-* The latch, the decided gates and this buffer make the bit lead ready by about the capture
-* register's setup time at ss_cold (own transient), so no extra delay is used.
+* ready, gated by the clock
+* Ready falls one NAND and one inverter after clk falls instead of waiting for the precharged
+* nodes to ripple through the decided gates (0.44 ns at ss_cold). The logic re-arms no sooner
+* than 0.12 ns later, by which time xa, xb, dip and din are precharged (own transient, ss_cold).
 xmrb1p readyb decided vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmrb1n readyb decided vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmrb1q readyb clk vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmrb1n readyb decided drb vssa sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; narrow, so the bit leads ready by 0.25 ns at ss_cold (own transient)
+xmrb1m drb clk vssa vssa sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xmrb2p rdy readyb vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; drives the capture register clocks and the logic, about 15 fF
 xmrb2n rdy readyb vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 

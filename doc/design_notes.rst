@@ -46,6 +46,24 @@ picoseconds before the core's switches connect the OTA, so the value at the phas
 the state before the step. The settling figure counts the step from the integrator's state one
 slot before the phase.
 
+Integrator 1 settling: the DAC's offset group
+----------------------------------------------
+
+The first settle runs read 8 to 11 % for integrator 1 at tt. The output slewed past its
+final value and then crept back with a time constant of about 4 ns, while the OTA's input
+held about 10 mV. The offset group of the feedback DAC (7.5 units on one plate) had the
+switches of a single unit, so its plate took several nanoseconds to reach its reference, and
+the charge arrived long after the units' charge. Its switches now scale with its capacitance
+and its driver with their gates; integrator 1 then read 0.016 % at tt.
+
+Switches at mid-rail
+--------------------
+
+At ss_cold (1.08 V, -40 C) a minimum-length NMOS with its gate at VDD has 540 kohm um at
+0.6 V and the PMOS with its gate at 0 V has 61 kohm um (tables/switch_ron.csv). The first
+transmission gates at vcm (8 um / 16 um) gave time constants near 2 ns on Cs1 and Cs2. Every
+gate that passes a node near vcm now relies on its PMOS, sized from that table.
+
 Logic co-simulation
 -------------------
 

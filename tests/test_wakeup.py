@@ -130,3 +130,65 @@ def test_garbled_records_fail():
         wakeup.settle_time(t, v, 1.0, 0.01, 5e-6)
     with pytest.raises(ValueError):
         wakeup.period_means(t, v, [0, 3e-6])
+
+
+def write_record(path, tau=100e-9, release=0.5e-6, length=2e-6, columns=None):
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import wakeup_post
+    step = 0.1e-9
+    t = np.arange(0, length, step)
+    slot = wakeup_post.SLOT
+    after = np.clip(t - release, 0, None)
+    awake = t >= release
+    first = release + 2.3 * slot
+    phase = np.where(awake & (t >= first), ((t - first) / slot) % 16, -1)
+    waves = {
+        "pd": np.where(awake, 0.0, 1.2),
+        "ph_trk": np.where((phase >= 0) & (phase < 2), 1.2, 0.0),
+        "ph_i1": np.where(phase >= 9, 1.2, 0.0),
+        "ph_i2": np.where((phase >= 1) & (phase < 8), 1.2, 0.0),
+        "ph_add": np.where((phase >= 2) & (phase < 5), 1.2, 0.0),
+        "vcm": np.full_like(t, 0.6),
+        "ibias": np.full_like(t, 10e-6),
+    }
+    cm = np.where(awake, 0.6 - 0.1 * np.exp(-after / tau), 0.5)
+    for name in ("outp", "outn", "ap", "an"):
+        waves[name] = cm
+    for name in wakeup_post.BIAS_CURRENTS:
+        waves[name] = np.where(awake, 1e-4 * (1 - np.exp(-after / tau)), 0.0)
+    columns = columns or wakeup_post.COLUMNS
+    table = np.column_stack([x for name in columns for x in (t, waves[name])])
+    np.savetxt(path, table)
+    return wakeup_post
+
+
+def test_post_script_known_answer(tmp_path):
+    print("a synthetic record through the post script: bias and CM settle at tau ln 100 and tau ln 10")
+    path = tmp_path / "wakeup_data"
+    post = write_record(path)
+    measured = post.judge("wakeup", str(path), 1.2)
+    expected = 100e-9 * math.log(100)
+    print(f"measured {measured * 1e9:.1f} ns, expected {expected * 1e9:.1f} ns within one period")
+    assert expected <= measured <= expected + post.PERIOD + 3 * post.SLOT
+
+
+def test_post_script_rejects_bad_records(tmp_path):
+    print("a missing, garbled or short record fails in the post script")
+    path = tmp_path / "wakeup_data"
+    post = write_record(path)
+    with pytest.raises(FileNotFoundError):
+        post.load(str(tmp_path / "startup_data"))
+    path.write_text("time value\n1 2\n")
+    with pytest.raises(ValueError):
+        post.load(str(path))
+    write_record(path, columns=post.COLUMNS[:-1])
+    with pytest.raises(ValueError):
+        post.load(str(path))
+
+
+def test_post_script_fails_when_never_settled(tmp_path):
+    print("a record that is still settling at its end fails in the post script")
+    path = tmp_path / "wakeup_data"
+    post = write_record(path, tau=2e-6)
+    with pytest.raises(SystemExit):
+        post.judge("wakeup", str(path), 1.2)
