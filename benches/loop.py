@@ -21,7 +21,7 @@ TONE_HZ = 200e3
 AMPLITUDE = 0.5 * 10 ** (-3 / 20)      # differential peak, -3 dBFS
 RESET_END = 1.0e-9
 COSIM = os.path.join(ROOT, "build", "cosim", "cosim_wrap.so")
-PERIODS = 136                           # CPU budget; see the design notes
+PERIODS = 128                           # CPU budget; see the design notes
 
 DECK = """gopshare loop
 .include {header}
@@ -70,7 +70,9 @@ ribias 0 ibias 10meg
 * clock, reset and power-down with real edges
 vclk clk_s 0 pulse(0 {{vddd}} {clk_delay} 50p 50p {clk_high} {slot})
 rclk clk_s clk 50
-vrst rst_n 0 pwl(0 0 {reset_end} 0 {reset_rise} {{vddd}})
+* out of reset from the start: the loop starts at its operating point, and a reset
+* would power the analog blocks down for two clock edges (design notes)
+vrst rst_n 0 {{vddd}}
 vpd pd 0 0
 
 xmod inp inn x2op x2on vrefp vrefn vcm ibias
@@ -91,6 +93,7 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 .ends nsinv
 
+{ic}
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -99,7 +102,7 @@ set xtrtol=7
 save v(xmod.ph_trk) v(xmod.ph_i1) v(xmod.ph_i2) v(code3) v(code2) v(code1) v(code0) v(cut)
 + v(xmod.x1p) v(xmod.x1n) v(nsp) v(nsn) v(xmod.up) v(xmod.un) v(xmod.s1p) v(xmod.s1n)
 + i(vdda) i(vrefp) i(vrefn) i(vcm) v(ibias)
-* start from a power-up: every node at 0 V, supplies on at t = 0 (design notes)
+* start from the slot-0 operating point of everything but the comparator (design notes)
 tran 50p {tstop} 0 1n uic
 meas tran ivdda avg i(vdda) from={t_power} to={tstop}
 meas tran irefp avg i(vrefp) from={t_power} to={tstop}
@@ -115,6 +118,86 @@ rusage all
 """
 
 
+OP_DECK = """gopshare loop operating point
+.include {header}
+.include {netlist}
+.include {modulator}
+
+vdda vdda 0 {{vdd}}
+vssa vssa 0 0
+vinp inp 0 0.6
+vinn inn 0 0.6
+vrefp vrefp 0 0.95
+vrefn vrefn 0 0.25
+vcm vcm 0 0.6
+ibias 0 ibias 10u
+* slot 0: reset and tracking, every other line low
+vhi hi 0 {{vdd}}
+vlo lo 0 0
+xmod inp inn x2op x2on vrefp vrefn vcm ibias
++ hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ cmp_p cmp_n cmp_rdy vdda vssa modulator
+rcmpp cmp_p 0 1meg
+rcmpn cmp_n 0 1meg
+rcmpr cmp_rdy 0 1meg
+cx2p x2op 0 0.25p
+cx2n x2on 0 0.25p
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+op
+set filetype=binary
+write {raw} all
+.endc
+.end
+"""
+
+
+def initial_state(workdir, header, netlist):
+    """Node voltages of the modulator at slot 0, quantizer left out.
+
+    ngspice finds no operating point for the whole modulator, nor for it without its
+    comparator, but does for it without the SAR capacitor DAC and the comparator. The loop
+    starts from that one: every node of the bias, the amplifiers and the integrators at its
+    DC value, the quantizer at 0 V, which the first conversion overwrites.
+    """
+    modulator = os.path.join(workdir, "modulator_op.spice")
+    with open(os.path.join(ROOT, "cells", "modulator.spice")) as f:
+        text = f.read()
+    lines = []
+    skip = False
+    for line in text.splitlines():
+        if line.startswith(("xcmp ", "xcdac ")):
+            skip = True
+            continue
+        if skip and line.startswith("+"):
+            continue
+        skip = False
+        lines.append(line)
+    if len(lines) > len(text.splitlines()) - 3:
+        raise RuntimeError("quantizer instances not found in the top level")
+    with open(modulator, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    deck = os.path.join(workdir, "loop_op.sp")
+    raw = os.path.join(workdir, "loop_op.raw")
+    with open(deck, "w") as f:
+        f.write(OP_DECK.format(header=header, netlist=netlist, modulator=modulator, raw=raw))
+    with open(os.path.join(workdir, "loop_op.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not os.path.exists(raw):
+        sys.exit("loop: the operating point of the modulator without its comparator failed")
+    data = rawfile.read(raw)
+    ic = []
+    for name, value in data.items():
+        match = re.fullmatch(r"v\((xmod\.[\w.]+)\)", name)
+        if match and "#" not in name and not match.group(1).startswith(("xmod.xcmp.", "xmod.xcdac.", "xmod.top")):
+            ic.append(f".ic v({match.group(1)})={value[0]:.6g}")
+    if len(ic) < 100:
+        raise RuntimeError(f"only {len(ic)} node voltages in the operating point")
+    return "\n".join(ic)
+
+
 def corner_env(args):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -128,14 +211,14 @@ def corner_env(args):
     return header, netlist, workdir, vdd, vddd
 
 
-def write_deck(path, header, netlist, periods, raw, vddd):
+def write_deck(path, header, netlist, periods, raw, vddd, ic):
     tstop = RESET_END + 2 * SLOT + periods * PERIOD
     text = DECK.format(
         header=header, netlist=netlist, root=ROOT, cosim=COSIM, vddd_v=vddd, vddd_half=vddd / 2,
         half=AMPLITUDE / 2, nhalf=-AMPLITUDE / 2, tone=TONE_HZ,
         clk_delay=f"{RESET_END + 0.5 * SLOT:.6e}", clk_high=f"{SLOT / 2 - 50e-12:.6e}",
         slot=f"{SLOT:.6e}", reset_end=f"{RESET_END:.3e}", reset_rise=f"{RESET_END + 50e-12:.4e}",
-        tstop=f"{tstop:.6e}", t_power=f"{RESET_END + 8 * PERIOD:.6e}", raw=raw)
+        tstop=f"{tstop:.6e}", t_power=f"{RESET_END + 8 * PERIOD:.6e}", raw=raw, ic=ic)
     with open(path, "w") as f:
         f.write(text)
     return tstop
@@ -158,8 +241,11 @@ def analyse(data, vdd, periods):
     half = vdd / 2
 
     # sampling edges: bottom-plate switch of Cs1 opening
-    track_fall = measure.crossings(t, data["v(xmod.ph_trk)"], half, rising=False)
+    # edges before the logic leaves reset come from the initial state
     track_rise = measure.crossings(t, data["v(xmod.ph_trk)"], half, rising=True)
+    track_rise = track_rise[track_rise > RESET_END]
+    track_fall = measure.crossings(t, data["v(xmod.ph_trk)"], half, rising=False)
+    track_fall = track_fall[track_fall > track_rise[0]] if track_rise.size else track_fall
     if track_rise.size < periods or track_fall.size < periods:
         raise RuntimeError(f"only {track_fall.size} sampling edges for {periods} periods")
     start = track_rise[:periods]
@@ -209,7 +295,8 @@ def main():
     deck = os.path.join(workdir, "loop.sp")
     raw = os.path.join(workdir, "loop.raw")
     log_path = os.path.join(workdir, "loop.log")
-    write_deck(deck, header, netlist, args.periods, raw, vddd)
+    ic = initial_state(workdir, header, netlist)
+    write_deck(deck, header, netlist, args.periods, raw, vddd, ic)
     print(f"loop: simulating {args.periods} periods in {workdir}", flush=True)
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)

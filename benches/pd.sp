@@ -15,34 +15,36 @@ gopshare power-down current
 
 * Edge k of CLK rises at tclk + k*slot and the first period starts on edge 2. CLK stops
 * after the edge of slot 12 in period 'periods', and PD follows two slots later.
-.param slot=1.5625n tclk=1.78125n periods=4
+* The run starts from uncharged capacitors and a 20 ns supply ramp, because the operating
+* point of the whole modulator does not converge at every corner.
+.param slot=1.5625n tclk=1.78125n periods=4 ramp=20n
 .param tclkstop={tclk+(2+16*periods+12.75)*slot}
 .param tpd={tclk+(2+16*periods+14)*slot}
 .param tstop={tpd+1u}
 
 * supplies through their bond wires
-vdda vdda_s 0 {vdd}
+vdda vdda_s 0 pwl(0 0 {ramp} {vdd})
 rvdda vdda_s vdda 0.5
 vddd vddd 0 {vddd}
 
 * input at vcm through 50 ohm per side
-vinp inp_s 0 0.6
-vinn inn_s 0 0.6
+vinp inp_s 0 pwl(0 0 {ramp} 0.6)
+vinn inn_s 0 pwl(0 0 {ramp} 0.6)
 rinp inp_s inp 50
 rinn inn_s inn 50
 
 * references
-vrefp vrefp_s 0 0.95
-vrefn vrefn_s 0 0.25
-vcm vcm_s 0 0.6
+vrefp vrefp_s 0 pwl(0 0 {ramp} 0.95)
+vrefn vrefn_s 0 pwl(0 0 {ramp} 0.25)
+vcm vcm_s 0 pwl(0 0 {ramp} 0.6)
 rrefp vrefp_s vrefp 10
 rrefn vrefn_s vrefn 10
 rcm vcm_s vcm 10
 
 * bias current from a PMOS mirror on the bench's own supply
 * A real source is used because the biasgen parks the IBIAS pin at vdda in power-down.
-vsrc vsrc_s 0 {vdd}
-iref ref 0 10u
+vsrc vsrc_s 0 pwl(0 0 {ramp} {vdd})
+iref ref 0 pwl(0 0 {ramp} 10u)
 xmref ref ref vsrc_s vsrc_s sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmout ibias_s ref vsrc_s vsrc_s sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 vibias ibias_s ibias 0
@@ -84,7 +86,7 @@ xnsn x2on 0 cap_cmim w=12.9u l=12.9u
 .control
 set num_threads=1
 save v(clk) v(l_pd) i(vdda) i(vibias) i(vrefp) i(vrefn) i(vcm)
-tran 0.1n $&tstop 0 1n
+tran 0.1n $&tstop 0 1n uic
 
 * order of events: CLK stopped, then PD, then pd_a
 meas tran t_last_clock when v(clk)=0.6 rise=last

@@ -4,7 +4,12 @@
 
 * local bias from the 10 uA at iadd
 xmb1 iadd iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u ; unit source, 10 uA at gm/ID 12 (gm/ID table, tt)
-xmb6 vbcp vbn vssa vssa sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 10 uA from the sink replica
+xmb8 vbnr iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u ; one unit, 10 uA
+xmb9 vbnr vbnr vssa vssa sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; diode for xmb6
+* The cascode bias takes its sink from its own diode, not from the replica's vbn. Fed from
+* vbn, the pair vbcp/vbn had a stable state with no current, which the cmc reset reached
+* by charge sharing in the loop, and the adder stayed off.
+xmb6 vbcp vbnr vssa vssa sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 10 uA into the long diode
 xmb7 vbcp vbcp vdda vdda sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; long diode, sources keep about 0.2 V
 
 * half-circuit replica at 1/6, sets the common-mode reset level vbn

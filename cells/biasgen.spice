@@ -82,14 +82,17 @@ xmzbn vbn pd vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmzbp vbp pdb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmzbpc vbpc pdb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* vcmi divider, 4 x 30 kohm, 10 uA at 1.2 V
-xmsdiv dtop pd vdda vdda sg13_lv_pmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
-xrd1 dtop dv1 vssa rppd w=1u l=115u
-xrd2 dv1 dv2 vssa rppd w=1u l=115u
-xrd3 dv2 vcmi vssa rppd w=1u l=115u
-xrd4 vcmi vssa vssa rppd w=1u l=115u
-* decoupling, 22 kohm source: tau 22 ns
-xcv vcmi vssa cap_cmim w=25.5u l=25.5u
+* vcmi divider, 4 x 6 kohm, 50 uA at 1.2 V
+* The integrator and adder resets draw charge from vcmi every period. With 4 x 30 kohm
+* that pumped vcmi from 0.30 to 0.46 V in the loop and starved the adder's input pair;
+* at 4.5 kohm of source resistance the shift is about 20 mV.
+xmsdiv dtop pd vdda vdda sg13_lv_pmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd=26u
+xrd1 dtop dv1 vssa rppd w=1u l=23u
+xrd2 dv1 dv2 vssa rppd w=1u l=23u
+xrd3 dv2 vcmi vssa rppd w=1u l=23u
+xrd4 vcmi vssa vssa rppd w=1u l=23u
+* decoupling, 4 pF: a period's reset charge of about 0.1 pC moves it by 25 mV at most
+xcv vcmi vssa cap_cmim w=51u l=51u
 
 * vcmi fast-charge
 * A 12 kohm divider joins vcmi while fast is high, because vcmi also charges

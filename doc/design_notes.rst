@@ -24,19 +24,40 @@ was held small everywhere for three reasons:
 Each clock edge still costs about ten time points, because every event of the logic forces an
 analog breakpoint. The switch drivers lost 44 MOSFETs (the delayed copies now use two extra
 inverters, and each feedback DAC unit has one driver: the p-side plate drives the gates of the
-n-side pair). The record was then cut from 192 to 136 periods. With 136 periods the judged
-sinc2 outputs are periods 63 to 135, the ideal loop reads 59.8 dB, a one-period slip still
-reads 38 dB and fails the row, but a one-slot skew lowers the figure by only 2 dB, because a
+n-side pair). With the adder, comparator and capacitor DAC complete the loop costs about
+1.6 s of CPU per simulated nanosecond at tt (12-period runs of the loop bench), so 192 periods
+would take over two hours. The record was cut from 192 to 128 periods, the shortest that
+still judges 65 sinc2 outputs (periods 63 to 127) and still holds the 128 cycles that the
+model comparison needs. On that record the ideal loop reads 58.3 dB, a one-period slip reads
+38 dB and fails the row, but a one-slot skew lowers the figure by only 1.8 dB, because a
 shorter arc of the tone lets the offset fit absorb a small delay (tests/test_measure.py).
+Even so, a loop run takes 75 to 90 CPU-minutes, above the 30 to 45 planned; the bench keeps
+minutes = 90.
 
 Operating point of the whole modulator
 ---------------------------------------
 
-The operating point of the complete modulator does not converge (gmin and source stepping and
-the transient operating point all fail), although every subset without either the adder or the
-comparator converges. The loop therefore starts from a power-up: every node at 0 V and the
-supplies on at t = 0 (``uic``). The bias, the two common-mode loops and the integrators must
-settle within the 33 periods before the first judged code.
+ngspice finds no operating point for the complete modulator, nor for it without its
+comparator (gmin stepping, source stepping and the transient operating point all fail), but
+every subset without the SAR capacitor DAC converges. A start from 0 V everywhere (``uic``)
+left the adder off and the integrators at the rails (next entry). The loop bench therefore
+first solves the modulator without its capacitor DAC and comparator in the slot-0 state, and
+starts the transient from those node voltages, with the quantizer at 0 V; the first
+conversion overwrites the quantizer's state.
+
+The logic is out of reset from t = 0. A reset at the start asserts power-down for two clock
+edges, which pulled the adder's bias line to VDD, and the adder then needed over 100 ns to
+recover with its 10 uA.
+
+Adder bias with a state of no current
+-------------------------------------
+
+The adder's PMOS cascode bias took its sink current from the replica node vbn, and vbn took
+its current through the PMOS cascode. With vbn at 0 V the pair carried no current and stayed
+there. The adder's reset connects cmc to vbn every period, and in the loop that charge sharing
+pulled vbn low enough to reach the dead state: the adder's output stayed at vcm, the quantizer
+read the middle code every period, and the integrators ran to the rails. The cascode bias now
+has its own NMOS diode fed from iadd.
 
 Settling bench reference
 ------------------------
@@ -55,6 +76,16 @@ held about 10 mV. The offset group of the feedback DAC (7.5 units on one plate) 
 switches of a single unit, so its plate took several nanoseconds to reach its reference, and
 the charge arrived long after the units' charge. Its switches now scale with its capacitance
 and its driver with their gates; integrator 1 then read 0.016 % at tt.
+
+OTA input common mode pumped by the resets
+-------------------------------------------
+
+In the first loop runs the adder's output stayed at vcm while its summing nodes carried the
+whole input charge, so the quantizer saw almost nothing and the integrators ran to the rails.
+The bottom-plate and input-short switches dump the integrators' and the adder's common-mode
+charge into vcmi every period, and the 4 x 30 kohm divider (22 kohm source) let vcmi rise from
+0.30 V to 0.46 V, where the adder's PMOS input pair and its tail no longer fit. The divider is
+now 4 x 6 kohm (50 uA) with 4 pF of decoupling.
 
 Switches at mid-rail
 --------------------

@@ -160,13 +160,13 @@ def test_sample_outside_record_fails():
 
 
 def test_ser_bench_record_catches_a_slip():
-    # the loop bench's own record: 136 periods, tone starting at zero phase
-    u = tone(136, phase=0.0)
+    # the loop bench's own record: 128 periods, tone starting at zero phase
+    u = tone(128, phase=0.0)
     codes, _, _ = ideal_loop.run(u)
     exact = measure.ser_db(codes, u)
-    skewed = measure.ser_db(codes, tone(136, delay=SLOT, phase=0.0))
+    skewed = measure.ser_db(codes, tone(128, delay=SLOT, phase=0.0))
     slipped = measure.ser_db(codes[1:], u[:-1])
     print(f"bench record: {exact:.2f} dB, one-slot skew {skewed:.2f} dB, one-period slip {slipped:.2f} dB")
-    assert 59.0 < exact < 61.0
+    assert 57.5 < exact < 59.5
     assert skewed < exact - 1.5
     assert slipped < 50

@@ -45,7 +45,7 @@ Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`) and the sign-off command `
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the logic and runs the whole modulator at tt through `signoff sim` (136 periods, about 50 CPU-minutes), printing ser_db, power and the cut-short count |
+| `make sim` | Builds the logic and runs the whole modulator at tt through `signoff sim` (128 periods, about 80 CPU-minutes), printing ser_db, power and the cut-short count |
 | `make check` | Runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 | `make tables` | Regenerates the gm/ID and inverter delay tables in `tables/` |
 
