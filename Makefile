@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/rtl.mk
 
-.PHONY: all tables sim test check clean
+.PHONY: all tables sim wakeup startup test check clean
 
 all: cosim
 
@@ -18,6 +18,10 @@ tables:
 # whole modulator at one corner, without mismatch
 sim: cosim
 	signoff sim signoff/gopshare.toml loop --corner $(CORNER) --samples 0
+
+# benches too long for CI, at one corner
+wakeup startup: cosim
+	signoff sim benches/slow_benches.toml $@ --corner $(CORNER) --samples 0
 
 test: cosim
 	$(PYTHON) -m pytest -v tests

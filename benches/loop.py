@@ -19,9 +19,11 @@ PERIOD = 25e-9
 SLOT = PERIOD / 16
 TONE_HZ = 200e3
 AMPLITUDE = 0.5 * 10 ** (-3 / 20)      # differential peak, -3 dBFS
+# the tone crosses zero in the middle of the judged outputs, where a short record sees most of it
+PHASE = 0.28
 RESET_END = 1.0e-9
 COSIM = os.path.join(ROOT, "build", "cosim", "cosim_wrap.so")
-PERIODS = 128                           # CPU budget; see the design notes
+PERIODS = 120                           # CPU budget; see the design notes
 
 DECK = """gopshare loop
 .include {header}
@@ -52,8 +54,8 @@ vssa vssa 0 0
 vddd vddd 0 {{vddd}}
 
 * input tone through 50 ohm per side
-vinp inp_s 0 sin(0.6 {half} {tone} 0 0 0)
-vinn inn_s 0 sin(0.6 {nhalf} {tone} 0 0 0)
+vinp inp_s 0 sin(0.6 {half} {tone} 0 0 {phase_deg})
+vinn inn_s 0 sin(0.6 {nhalf} {tone} 0 0 {phase_deg})
 rinp inp_s inp 50
 rinn inn_s inn 50
 
@@ -215,7 +217,7 @@ def write_deck(path, header, netlist, periods, raw, vddd, ic):
     tstop = RESET_END + 2 * SLOT + periods * PERIOD
     text = DECK.format(
         header=header, netlist=netlist, root=ROOT, cosim=COSIM, vddd_v=vddd, vddd_half=vddd / 2,
-        half=AMPLITUDE / 2, nhalf=-AMPLITUDE / 2, tone=TONE_HZ,
+        half=AMPLITUDE / 2, nhalf=-AMPLITUDE / 2, tone=TONE_HZ, phase_deg=math.degrees(PHASE),
         clk_delay=f"{RESET_END + 0.5 * SLOT:.6e}", clk_high=f"{SLOT / 2 - 50e-12:.6e}",
         slot=f"{SLOT:.6e}", reset_end=f"{RESET_END:.3e}", reset_rise=f"{RESET_END + 50e-12:.4e}",
         tstop=f"{tstop:.6e}", t_power=f"{RESET_END + 8 * PERIOD:.6e}", raw=raw, ic=ic)
@@ -259,7 +261,7 @@ def analyse(data, vdd, periods):
     codes = 8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3]
 
     # input at each sampling edge, from the source's own definition
-    inputs = AMPLITUDE * np.sin(2 * np.pi * TONE_HZ * edges)
+    inputs = AMPLITUDE * np.sin(2 * np.pi * TONE_HZ * edges + PHASE)
 
     # states for the model comparison
     i1_end = measure.crossings(t, data["v(xmod.ph_i1)"], half, rising=False)

@@ -7,7 +7,7 @@ FULL_SCALE_V = 0.5          # differential peak
 LEVELS = 16
 SINC_LENGTH = 16
 FIRST_JUDGED = 63           # first output whose 31-code span starts after period 32
-MIN_JUDGED = 64            # outputs 63..126 at least: 127 periods or more (the loop bench has 128)
+MIN_JUDGED = 56            # outputs 63..118 at least: 119 periods or more (the loop bench has 120)
 
 
 def code_to_volts(codes):

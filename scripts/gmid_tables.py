@@ -53,6 +53,14 @@ def run_ngspice(deck, workdir):
     return out.stdout
 
 
+def result_line(out, what):
+    """Numbers of the RESULT line that a deck echoes; a missing line fails."""
+    line = [l for l in out.splitlines() if l.startswith("RESULT")]
+    if not line:
+        raise RuntimeError(f"{what} measure failed")
+    return [float(x) for x in line[0].split()[1:]]
+
+
 def read_columns(path):
     data = np.loadtxt(path)
     return data
@@ -136,11 +144,8 @@ def inverter_delays(corner, workdir):
                     f"meas tran tf trig v(y) val={0.8 * vdd} fall=1 targ v(y) val={0.2 * vdd} fall=1\n"
                     f"meas tran tr trig v(y) val={0.2 * vdd} rise=1 targ v(y) val={0.8 * vdd} rise=1\n"
                     "echo RESULT $&tphl $&tplh $&tf $&tr\n.endc\n.end\n")
-            out = run_ngspice(deck, workdir)
-            line = [l for l in out.splitlines() if l.startswith("RESULT")]
-            if not line:
-                raise RuntimeError("inverter measure failed")
-            tphl, tplh, tf, tr = (float(x) * 1e12 for x in line[0].split()[1:])
+            values = result_line(run_ngspice(deck, workdir), "inverter")
+            tphl, tplh, tf, tr = (x * 1e12 for x in values)
             rows.append({"corner": corner, "wn_um": wn, "wp_um": wp, "load_ff": load_ff,
                          "tphl_ps": round(tphl, 1), "tplh_ps": round(tplh, 1),
                          "tfall_ps": round(tf, 1), "trise_ps": round(tr, 1)})
@@ -161,11 +166,7 @@ def switch_resistance(corner, workdir):
                 f"xn d gn s 0 sg13_lv_nmos w={w}u l=0.13u {sd}\n"
                 f"xp dp gp sp vb sg13_lv_pmos w={w}u l=0.13u {sd}\n"
                 ".control\nop\necho RESULT $&i(vd) $&i(vdp)\n.endc\n.end\n")
-        out = run_ngspice(deck, workdir)
-        line = [l for l in out.splitlines() if l.startswith("RESULT")]
-        if not line:
-            raise RuntimeError("switch measure failed")
-        i_n, i_p = (abs(float(x)) for x in line[0].split()[1:])
+        i_n, i_p = (abs(x) for x in result_line(run_ngspice(deck, workdir), "switch"))
         rows.append({"corner": corner, "level_v": level,
                      "nmos_ohm_um": round(0.01 / i_n * w, 1) if i_n > 0 else "",
                      "pmos_ohm_um": round(0.01 / i_p * w, 1) if i_p > 0 else ""})
