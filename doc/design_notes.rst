@@ -26,13 +26,33 @@ analog breakpoint. The switch drivers lost 44 MOSFETs (the delayed copies now us
 inverters, and each feedback DAC unit has one driver: the p-side plate drives the gates of the
 n-side pair). With the adder, comparator and capacitor DAC complete the loop costs about
 1.6 s of CPU per simulated nanosecond at tt (12-period runs of the loop bench), so 192 periods
-would take over two hours. The record was cut from 192 to 128 periods, the shortest that
-still judges 65 sinc2 outputs (periods 63 to 127) and still holds the 128 cycles that the
-model comparison needs. On that record the ideal loop reads 58.3 dB, a one-period slip reads
-38 dB and fails the row, but a one-slot skew lowers the figure by only 1.8 dB, because a
-shorter arc of the tone lets the offset fit absorb a small delay (tests/test_measure.py).
-Even so, a loop run takes 75 to 90 CPU-minutes, above the 30 to 45 planned; the bench keeps
-minutes = 90.
+would take over two hours. The record was cut from 192 to 120 periods, which judges
+57 sinc2 outputs (periods 63 to 119). A short record sees only part of the tone, so the
+figure depends on the tone's phase: the bench starts the tone at 0.28 rad, which puts its zero
+crossing in the middle of the judged outputs. On that record the ideal loop reads 57.5 dB and
+a one-period slip reads 40.5 dB and fails the row, but a one-slot skew lowers the figure by
+only 0.2 dB, because the offset fit absorbs a small delay on a short arc; the one-slot check
+holds on the planned 192-period record (tests/test_measure.py). The 120 periods also fall
+short of the 128 cycles that the model comparison will need. Even so, a loop run takes about
+80 CPU-minutes, above the 30 to 45 planned; the bench keeps minutes = 90.
+
+Wake-up and start-up benches
+----------------------------
+
+The wakeup bench (four release offsets, 250 MOSFETs with d_cosim) took 124 CPU-minutes at tt
+and the startup bench 23 to 26, far over the 3 minutes per bench run of the plan, so both are
+make targets outside CI. Both rows are unmet for a reason other than speed: the bias currents
+settle within 0.43 us, but the shared OTA's output common mode settles about 15 mV below vcm
+and the adder's 57 to 100 mV below it, depending on history, which points to a node without a
+DC path in the adder's common-mode loop.
+
+Power-down leakage through VCM
+------------------------------
+
+In power-down the CMFB parks cmc at vcm, which turns the OTA's common-mode sinks on while the
+cascode gates float, and the VCM pin then supplies about 10 uA at tt and 1.8 uA at ff_hot. The
+pd bench prints this as refs_ua beside pd_current_ua, which counts VDDA and IBIAS only. It is
+not fixed yet.
 
 Operating point of the whole modulator
 ---------------------------------------

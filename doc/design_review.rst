@@ -41,7 +41,8 @@ First review
      - The wake-up budget summed to the 1 us limit
      - high
      - CMFB capacitors precharged in power-down, fast-charge of the bias lines, budget 0.6 us
-     - wakeup bench at several release offsets and startup bench, every corner
+     - wakeup bench at four release offsets and startup bench (make wakeup, make startup;
+       about 2 CPU-hours and 25 CPU-minutes a corner, so outside CI); both unmet and pending
    * - R5
      - Open-loop x2 agreement integrated every model difference twice
      - high
@@ -57,13 +58,14 @@ First review
      - The loop bench cost more than signoff's 30-minute run limit
      - high
      - At most 500 MOSFETs, minutes = 90 on the loop bench, record length set by CPU time
-     - loop bench prints cpu_s and iterations; design notes, Loop simulation time
+     - loop bench prints cpu_s and iterations; the loop still takes about 80 CPU-minutes for
+       120 periods (design notes, Loop simulation time)
    * - R8
      - Integrator 1 settling had no margin at ss_hot with wcs capacitors
      - medium
      - gm of at least 3.3 mS at ss_hot, seven full slots per integration phase
      - settle bench at every corner; stretch rows settle_margin_int1 and settle_margin_int2 at
-       0.1 %
+       0.1 %; ss_cold and ss_hot are not met yet and stand in signoff/pending
    * - R9
      - The settling figure had no reference and counted the static error of finite gain
      - medium

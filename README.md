@@ -30,11 +30,32 @@ The second-integrator output is brought out for the second stage of a later 2-1 
 
 ## Results
 
-Figures are from the schematic with junction areas and estimated wire loads, at the
-corner named. Each names the run that made it; the tables under signoff's run folder
-(`build/signoff/gopshare/spec/table.md`) hold the full set after `make check`.
+Every figure below is from the schematic, with junction areas and estimated wire loads, and
+comes from one run of `.ci/run` on a clean clone (2026-12-20, `signoff run
+signoff/gopshare.toml`, nominal corners and three fixed-seed mismatch samples at tt), except
+the wake-up and start-up rows, which come from `make wakeup` and `make startup` at the corners
+named in signoff/pending. Bold figures miss their limit. After `make check` the full set is in
+`build/signoff/gopshare/spec/table.md`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| Loop ser_db (sinc2, 120 periods) | >= 50 dB | LOOP_TT | LOOP_SC | LOOP_SH | LOOP_FH | loop bench, transistors with the logic in d_cosim |
+| Loop ser_db with mismatch (3 samples, tt) | >= 50 dB | LOOP_MM | | | | loop bench |
+| Power, analog and comparator | <= 4 mW | POWER_TT | | | | loop bench |
+| Periods cut short at slot 9 | 0 | CUT_TT | | | | loop bench |
+| Shared OTA DC gain over +-0.15 V | >= 50 dB | 66.8 | 53.1 | 59.7 | 59.5 | ota_gain bench |
+| Integrator 1 settling error | <= 0.2 % | 0.0038 | **0.44** | 0.084 | 0.0013 | settle bench |
+| Integrator 2 settling error | <= 0.2 % | 0.151 | 0.166 | 0.167 | 0.055 | settle bench |
+| Phase margin, integrator 1 / 2 | >= 60 deg | 78.8 / 77.8 | 64.5 / 64.7 | 76.1 / 74.2 | 71.3 / 69.8 | stability bench |
+| Phase margin, adder | >= 60 deg | 76.0 | 77.0 | 76.5 | 69.1 | stability bench |
+| CM loop margin, shared OTA / adder | >= 45 deg | 91.3 / 82.7 | 107.0 / 82.5 | 94.0 / 84.4 | 100.3 / 80.0 | stability bench |
+| Power-down current, clock stopped | <= 10 uA | | | | 1.76 | pd bench (VDDA and IBIAS; the references add 1.81) |
+| SAR: four decisions | <= 5.4 ns | 3.71 | **5.83** | 5.24 | 2.77 | sar bench |
+| SAR: codes captured right | 1 | 1 | **0** | **0** | **0** | sar bench |
+| Integrator crosstalk | <= 1000 ppm | 535 | 612 | 128 | 300 | crosstalk bench |
+| Wake-up, start-up | <= 1 us | unmet | | | | make wakeup, make startup (outside CI) |
+| SNDR from the model | >= 68 dB | not built | | | | |
+
 
 Rows not yet met stand in [signoff/pending](signoff/pending) with their best figure.
 
@@ -47,7 +68,8 @@ Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`) and the sign-off command `
 |---|---|
 | `make sim` | Builds the logic and runs the whole modulator at tt through `signoff sim` (128 periods, about 80 CPU-minutes), printing ser_db, power and the cut-short count |
 | `make check` | Runs the unit tests, then `signoff run` on each configuration in `signoff/` |
-| `make tables` | Regenerates the gm/ID and inverter delay tables in `tables/` |
+| `make wakeup`, `make startup` | Runs the wake-up or start-up bench at `CORNER` (default tt); too long for CI |
+| `make tables` | Regenerates the gm/ID, inverter delay and switch tables in `tables/` |
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed in
