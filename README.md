@@ -39,10 +39,10 @@ named in signoff/pending. Bold figures miss their limit. After `make check` the 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Loop ser_db (sinc2, 120 periods) | >= 50 dB | LOOP_TT | LOOP_SC | LOOP_SH | LOOP_FH | loop bench, transistors with the logic in d_cosim |
-| Loop ser_db with mismatch (3 samples, tt) | >= 50 dB | LOOP_MM | | | | loop bench |
-| Power, analog and comparator | <= 4 mW | POWER_TT | | | | loop bench |
-| Periods cut short at slot 9 | 0 | CUT_TT | | | | loop bench |
+| Loop ser_db (sinc2, 120 periods) | >= 50 dB | 58.7 | **1.7** | **7.5** | 57.3 | loop bench, transistors with the logic in d_cosim |
+| Loop ser_db with mismatch (3 samples, tt) | >= 50 dB | 57.8 / 58.3 / 56.6 | | | | loop bench |
+| Power, analog and comparator | <= 4 mW | 2.17 mW | | | | loop bench |
+| Periods cut short at slot 9 | 0 | 0 | | | | loop bench |
 | Shared OTA DC gain over +-0.15 V | >= 50 dB | 66.8 | 53.1 | 59.7 | 59.5 | ota_gain bench |
 | Integrator 1 settling error | <= 0.2 % | 0.0038 | **0.44** | 0.084 | 0.0013 | settle bench |
 | Integrator 2 settling error | <= 0.2 % | 0.151 | 0.166 | 0.167 | 0.055 | settle bench |
