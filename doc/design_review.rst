@@ -58,8 +58,8 @@ First review
      - The loop bench cost more than signoff's 30-minute run limit
      - high
      - At most 500 MOSFETs, minutes = 90 on the loop bench, record length set by CPU time
-     - loop bench prints cpu_s and iterations; the loop still takes about 80 CPU-minutes for
-       120 periods (design notes, Loop simulation time)
+     - loop bench prints cpu_s and iterations; the loop still takes about 67 CPU-minutes for
+       120 periods at tt (design notes, Loop simulation time)
    * - R8
      - Integrator 1 settling had no margin at ss_hot with wcs capacitors
      - medium

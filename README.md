@@ -66,7 +66,7 @@ Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`) and the sign-off command `
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the logic and runs the whole modulator at tt through `signoff sim` (128 periods, about 80 CPU-minutes), printing ser_db, power and the cut-short count |
+| `make sim` | Builds the logic and runs the whole modulator at tt through `signoff sim` (120 periods, about 67 CPU-minutes), printing ser_db, power and the cut-short count |
 | `make check` | Runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 | `make wakeup`, `make startup` | Runs the wake-up or start-up bench at `CORNER` (default tt); too long for CI |
 | `make tables` | Regenerates the gm/ID, inverter delay and switch tables in `tables/` |
