@@ -33,8 +33,9 @@ The second-integrator output is brought out for the second stage of a later 2-1 
 Every figure below is from the schematic, with junction areas and estimated wire loads, and
 comes from one run of `.ci/run` on a clean clone (2026-12-20, `signoff run
 signoff/gopshare.toml`, nominal corners and three fixed-seed mismatch samples at tt), except
-the wake-up and start-up rows, which come from `make wakeup` and `make startup` at the corners
-named in signoff/pending. Bold figures miss their limit. After `make check` the full set is in
+the wake-up and start-up rows, which come from `signoff sim` runs of the same wakeup and
+startup decks (what `make wakeup` and `make startup` run) at the corners named in
+signoff/pending. Bold figures miss their limit. After `make check` the full set is in
 `build/signoff/gopshare/spec/table.md`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
