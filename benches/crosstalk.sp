@@ -62,12 +62,12 @@ xdrv l_rst l_low l_i2 l_low l_low l_i1 l_low l_low l_low l_low l_low l_low l_low
 
 xbias ibias pd pdb vcmi iadd vbp vbpc vbnc vbcm vdda 0 biasgen
 radd vdda iadd 20k
-xint1 up un s1p s1n x1p x1n vcm vcmi ph_trk ph_i1 ph_i1b vdda 0 int1
+xint1 up un s1p s1n x1p x1n vcm vcmi ph_trk ph_i1 ph_i1b 0 vdda vdda 0 int1
 xdac s1p s1n db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14
 + dob vrefp vrefn vdda 0 dac15
 xcore s1p s1n x1p x1n s2p s2n x2p x2n vcmi vcm ph_i1 ph_i1b ph_i2 ph_i2b ph_rst ph_rstb
 + pd pdb vbp vbpc vbnc vbcm vdda 0 core
-xint2 zin zin s2p s2n x2p x2n x2op x2on vcm vcmi ph_i1 ph_i1d ph_i1db ph_i2 ph_i2b vdda 0 int2
+xint2 zin zin s2p s2n x2p x2n x2op x2on vcm vcmi ph_i1 ph_i1d ph_i1db ph_i2 ph_i2b 0 vdda vdda 0 int2
 rzin vcm zin 10
 * integrator 1's own next stage, as in the loop
 xcs2p x1p 0 cap_cmim w=11.5u l=11.5u

@@ -62,11 +62,11 @@ aindig [clk rst_n pd_pin cmp_p cmp_n cmp_rdy] [dclk drst_n dpd dcmp_p dcmp_n dcm
 alogic [dclk drst_n dpd dcmp_p dcmp_n dcmp_rdy]
 + [drst dtrk di2 dadd dca2 di1 dcmpclk dup2 dup1 dup0 ddn2 ddn1 ddn0 ddaco
 + ddac14 ddac13 ddac12 ddac11 ddac10 ddac9 ddac8 ddac7 ddac6 ddac5 ddac4 ddac3 ddac2 ddac1 ddac0
-+ dcode3 dcode2 dcode1 dcode0 dpd_a dcut] logic
++ dcode3 dcode2 dcode1 dcode0 dpd_a dcut dzi1 dzi2 dovl] logic
 aoutan [drst dtrk di2 dadd dca2 di1 dcmpclk dup2 dup1 dup0 ddn2 ddn1 ddn0 ddaco
-+ ddac14 ddac13 ddac12 ddac11 ddac10 ddac9 ddac8 ddac7 ddac6 ddac5 ddac4 ddac3 ddac2 ddac1 ddac0 dpd_a]
++ ddac14 ddac13 ddac12 ddac11 ddac10 ddac9 ddac8 ddac7 ddac6 ddac5 ddac4 ddac3 ddac2 ddac1 ddac0 dpd_a dzi1 dzi2]
 + [l_rst l_trk l_i2 l_add l_ca2 l_i1 l_cmpclk l_up2 l_up1 l_up0 l_dn2 l_dn1 l_dn0 l_daco
-+ l_dac14 l_dac13 l_dac12 l_dac11 l_dac10 l_dac9 l_dac8 l_dac7 l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0 l_pd]
++ l_dac14 l_dac13 l_dac12 l_dac11 l_dac10 l_dac9 l_dac8 l_dac7 l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0 l_pd l_zi1 l_zi2]
 + to_analog
 .model logic d_cosim simulation="$ROOT/build/cosim/cosim_wrap.so" delay=50p
 .model to_digital adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
@@ -75,7 +75,7 @@ aoutan [drst dtrk di2 dadd dca2 di1 dcmpclk dup2 dup1 dup0 ddn2 ddn1 ddn0 ddaco
 xmod inp inn x2op x2on vrefp vrefn vcm ibias
 + l_rst l_trk l_i2 l_add l_ca2 l_i1 l_cmpclk l_up2 l_up1 l_up0 l_dn2 l_dn1 l_dn0 l_daco l_pd
 + l_dac0 l_dac1 l_dac2 l_dac3 l_dac4 l_dac5 l_dac6 l_dac7 l_dac8 l_dac9 l_dac10 l_dac11 l_dac12 l_dac13 l_dac14
-+ cmp_p cmp_n cmp_rdy vdda 0 modulator
++ l_zi1 l_zi2 cmp_p cmp_n cmp_rdy vdda 0 modulator
 
 * next stage's sampling capacitors on the x2 pins
 xnsp x2op 0 cap_cmim w=12.9u l=12.9u

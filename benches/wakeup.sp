@@ -93,8 +93,8 @@ xbias ibias pd pdb vcmi iadd_b vbp vbpc vbn vbcm bias_dd bias_ss biasgen
 viadd iadd_b iadd 0
 xcore s1p s1n x1p x1n s2p s2n x2p x2n vcmi vcm ph_i1 ph_i1b ph_i2 ph_i2b ph_rst ph_rstb
 + pd pdb vbp vbpc vbn vbcm core_dd core_ss core
-xint1 up un s1p s1n x1p x1n vcm vcmi ph_trk ph_i1 ph_i1b vdda 0 int1
-xint2 x1p x1n s2p s2n x2p x2n x2op x2on vcm vcmi ph_i1 ph_i1d ph_i1db ph_i2 ph_i2b vdda 0 int2
+xint1 up un s1p s1n x1p x1n vcm vcmi ph_trk ph_i1 ph_i1b 0 vdda vdda 0 int1
+xint2 x1p x1n s2p s2n x2p x2n x2op x2on vcm vcmi ph_i1 ph_i1d ph_i1db ph_i2 ph_i2b 0 vdda vdda 0 int2
 xadder up un x1p x1n x2p x2n ap an vcm vcmi iadd
 + ph_trkd ph_trkdb ph_ca2 ph_ca2b ph_i1 ph_i1b ph_add ph_addb ph_addd ph_adddb pd pdb add_dd add_ss adder
 

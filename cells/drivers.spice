@@ -67,6 +67,12 @@ xclk l_cmpclk cmp_clk cmp_clkb vdda vssa drvmed
 xpd l_pd pd pdb vdda vssa drvmed
 .ends drvphase
 
+* integrator reset lines, about 50 fF of gates each
+.subckt drvzero l_zi1 l_zi2 zi1 zi1b zi2 zi2b vdda vssa
+xz1 l_zi1 zi1 zi1b vdda vssa drvmed
+xz2 l_zi2 zi2 zi2b vdda vssa drvmed
+.ends drvzero
+
 * every control line of the macro
 .subckt drivers
 + l_rst l_trk l_i2 l_add l_ca2 l_i1 l_cmpclk l_up2 l_up1 l_up0 l_dn2 l_dn1 l_dn0 l_daco

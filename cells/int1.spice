@@ -1,5 +1,5 @@
 * Integrator 1 network
-.subckt int1 up un s1p s1n x1p x1n vcm vcmi ph_trk ph_i1 ph_i1b vdda vssa
+.subckt int1 up un s1p s1n x1p x1n vcm vcmi ph_trk ph_i1 ph_i1b zi1 zi1b vdda vssa
 * sampling and integrating capacitors, 0.5 pF each (18.2 um square)
 xcsp s1p up cap_cmim w=18.2u l=18.2u
 xcsn s1n un cap_cmim w=18.2u l=18.2u
@@ -19,6 +19,14 @@ xmvpn up ph_i1 vcm vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u p
 xmvpp up ph_i1b vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4 as=6p ad=6p ps=48u pd=48u
 xmvnn un ph_i1 vcm vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
 xmvnp un ph_i1b vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4 as=6p ad=6p ps=48u pd=48u
+
+* reset: output plates to vcm in slots 0-1 of a reset period, while the bottom plates
+* sit at vcmi, so both Ci1 hold vcm - vcmi. A switch across Ci1 would fight the CMFB.
+* 3 kohm at ss_cold on 0.55 pF clears 84% of x1 in the 3.1 ns window; the hold repeats it.
+xmzpn x1p zi1 vcm vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmzpp x1p zi1b vcm vdda sg13_lv_pmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd=26u
+xmznn x1n zi1 vcm vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmznp x1n zi1b vcm vdda sg13_lv_pmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd=26u
 
 * wire loads, with the capacitors' bottom-plate share
 xw1 s1p vssa cparasitic c=20f

@@ -1,5 +1,5 @@
 * Integrator 2 network and X2 pin switch
-.subckt int2 x1p x1n s2p s2n x2p x2n x2op x2on vcm vcmi ph_i1e ph_i1d ph_i1db ph_i2 ph_i2b vdda vssa
+.subckt int2 x1p x1n s2p s2n x2p x2n x2op x2on vcm vcmi ph_i1e ph_i1d ph_i1db ph_i2 ph_i2b zi2 zi2b vdda vssa
 * sampling and integrating capacitors, 0.2 pF each (11.5 um square)
 xcsp s2p c2p cap_cmim w=11.5u l=11.5u
 xcsn s2n c2n cap_cmim w=11.5u l=11.5u
@@ -32,6 +32,13 @@ xmxpn x2op ph_i2 x2p vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8
 xmxpp x2op ph_i2b x2p vdda sg13_lv_pmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd=26u
 xmxnn x2on ph_i2 x2n vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmxnp x2on ph_i2b x2n vdda sg13_lv_pmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd=26u
+
+* reset: output plates to vcm during ph_i1 of a reset period, while the bottom plates
+* sit at vcmi; 6 kohm at ss_cold on 0.25 pF settles in the 10.9 ns phase
+xmzpn x2p zi2 vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmzpp x2p zi2b vcm vdda sg13_lv_pmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
+xmznn x2n zi2 vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmznp x2n zi2b vcm vdda sg13_lv_pmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
 
 * wire loads
 xw1 s2p vssa cparasitic c=10f

@@ -4,19 +4,20 @@
 //
 //   inputs[5:0]     pin  0 clk, 1 rst_n, 2 pd, 3 cmp_p, 4 cmp_n, 5 cmp_rdy
 //
-//   outputs[34:0]   pin  0 ph_rst, 1 ph_trk, 2 ph_i2, 3 ph_add, 4 ph_ca2,
+//   outputs[37:0]   pin  0 ph_rst, 1 ph_trk, 2 ph_i2, 3 ph_add, 4 ph_ca2,
 //                        5 ph_i1, 6 cmp_clk, 7 up[2], 8 up[1], 9 up[0],
 //                        10 dn[2], 11 dn[1], 12 dn[0], 13 dac_o,
 //                        14 to 28 dac[14] down to dac[0] (dac[i] on pin 28-i),
-//                        29 to 32 code[3] down to code[0], 33 pd_a, 34 cut
+//                        29 to 32 code[3] down to code[0], 33 pd_a, 34 cut,
+//                        35 zi1, 36 zi2, 37 ovl
 
 module cosim_wrap (
     input  logic [5:0]  inputs,
-    output logic [34:0] outputs
+    output logic [37:0] outputs
 );
 
     logic        ph_rst, ph_trk, ph_i2, ph_add, ph_ca2, ph_i1;
-    logic        cmp_clk, dac_o, pd_a, cut;
+    logic        cmp_clk, dac_o, pd_a, cut, zi1, zi2, ovl;
     logic [2:0]  up, dn;
     logic [14:0] dac;
     logic [3:0]  code;
@@ -41,10 +42,13 @@ module cosim_wrap (
         .dac_o   (dac_o),
         .code    (code),
         .pd_a    (pd_a),
-        .cut     (cut)
+        .cut     (cut),
+        .zi1     (zi1),
+        .zi2     (zi2),
+        .ovl     (ovl)
     );
 
     assign outputs = {ph_rst, ph_trk, ph_i2, ph_add, ph_ca2, ph_i1, cmp_clk,
-                      up, dn, dac_o, dac, code, pd_a, cut};
+                      up, dn, dac_o, dac, code, pd_a, cut, zi1, zi2, ovl};
 
 endmodule

@@ -20,10 +20,14 @@ module gopshare_logic (
     output logic        dac_o,
     output logic [3:0]  code,
     output logic        pd_a,
-    output logic        cut
+    output logic        cut,
+    output logic        zi1,
+    output logic        zi2,
+    output logic        ovl
 );
 
     logic [3:0] slot;
+    logic [3:0] next_slot;
     logic       running;
     logic       sar_arm;
     logic       sar_clear;
@@ -53,7 +57,8 @@ module gopshare_logic (
         .ph_ca2    (ph_ca2),
         .ph_i1     (ph_i1),
         .sar_arm   (sar_arm),
-        .sar_clear (sar_clear)
+        .sar_clear (sar_clear),
+        .next_slot (next_slot)
     );
 
     sarlogic u_sarlogic (
@@ -78,6 +83,18 @@ module gopshare_logic (
         .dac     (dac),
         .dac_o   (dac_o),
         .code    (code)
+    );
+
+    intreset u_intreset (
+        .clk       (clk),
+        .pd_a      (pd_a),
+        .running   (running),
+        .slot      (slot),
+        .next_slot (next_slot),
+        .code      (code),
+        .zi1       (zi1),
+        .zi2       (zi2),
+        .ovl       (ovl)
     );
 
     // Flag a conversion cut short at slot 9, held through slot 15

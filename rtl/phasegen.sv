@@ -12,10 +12,9 @@ module phasegen (
     output logic       ph_ca2,
     output logic       ph_i1,
     output logic       sar_arm,
-    output logic       sar_clear
+    output logic       sar_clear,
+    output logic [3:0] next_slot
 );
-
-    logic [3:0] next_slot;
 
     // Hold slot 0 for the first edge after release so that the period starts there
     assign next_slot = running ? slot + 4'd1 : 4'd0;
@@ -39,10 +38,10 @@ module phasegen (
             ph_rst    <= next_slot == 4'd0 || next_slot == 4'd8;
             ph_trk    <= next_slot <= 4'd1;
             ph_i2     <= next_slot >= 4'd1 && next_slot <= 4'd7;
-            ph_add    <= next_slot >= 4'd2 && next_slot <= 4'd4;
-            ph_ca2    <= next_slot >= 4'd5 && next_slot <= 4'd7;
+            ph_add    <= next_slot >= 4'd2 && next_slot <= 4'd3;
+            ph_ca2    <= next_slot >= 4'd4 && next_slot <= 4'd7;
             ph_i1     <= next_slot >= 4'd9;
-            sar_arm   <= next_slot >= 4'd5 && next_slot <= 4'd8;
+            sar_arm   <= next_slot >= 4'd4 && next_slot <= 4'd8;
             sar_clear <= next_slot >= 4'd12 || next_slot <= 4'd3;
         end
     end

@@ -1,6 +1,6 @@
 # Logic build rules
 
-RTL_SOURCES := rtl/pdsync.sv rtl/phasegen.sv rtl/sarlogic.sv rtl/dwa.sv \
+RTL_SOURCES := rtl/pdsync.sv rtl/phasegen.sv rtl/sarlogic.sv rtl/dwa.sv rtl/intreset.sv \
                rtl/gopshare_logic.sv rtl/cosim_wrap.sv
 COSIM_DIR ?= build/cosim
 COSIM_LIB ?= $(COSIM_DIR)/cosim_wrap.so
