@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / name for name in (
-    "pdsync.sv", "phasegen.sv", "sarlogic.sv", "dwa.sv", "gopshare_logic.sv")]
+    "pdsync.sv", "phasegen.sv", "sarlogic.sv", "dwa.sv", "intreset.sv", "gopshare_logic.sv")]
 WRAPPER = ROOT / "rtl" / "cosim_wrap.sv"
 LIBRARY = ROOT / "build" / "cosim" / "cosim_wrap.so"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -59,6 +59,8 @@ def test_logic_testbench(tmp_path):
     values = figures(result.stdout)
     assert values.get("checked_periods", 0) >= 300
     assert values.get("cut_periods", 0) > 0
+    assert values.get("held_periods") == 32, "eight held periods after each of four releases"
+    assert values.get("overload_periods", 0) >= 4, "overload detector did not fire"
     assert values.get("reset_unknowns") == 0, "unknown outputs after reset"
     assert values.get("failures") == 0, "testbench failures"
 
@@ -74,5 +76,5 @@ def test_logic_cosim(cosim_library):
         assert values.get(name) == 0, f"{name} = {values.get(name)}"
     assert values.get("periods") == 40
     assert values.get("cut_count") == 2
-    assert 0 < values.get("sar_last_bit_ns", 99) < 6.25
+    assert 0 < values.get("sar_last_bit_ns", 99) < 7.8
     assert values.get("failures") == 0

@@ -19,7 +19,7 @@ Bcmpp cmp_p_src 0 V = {vdd}*u(v(x) - 8 - (4*(v(dn2)-v(up2)) + 2*(v(dn1)-v(up1)) 
 Rcmpp cmp_p_src cmp_p 1k
 Ccmpp cmp_p 0 20f
 Bcmpn cmp_n 0 V = {vdd} - v(cmp_p)
-Vrdyen rdy_en 0 pwl(0.0000n {vdd} 317.4687n {vdd} 317.5187n 0 324.2437n 0 324.2937n {vdd} 638.3062n {vdd} 638.3562n 0 649.2437n 0 649.2937n {vdd})
+Vrdyen rdy_en 0 pwl(0.0000n {vdd} 315.9062n {vdd} 315.9562n 0 324.2437n 0 324.2937n {vdd} 636.7437n {vdd} 636.7937n 0 649.2437n 0 649.2937n {vdd})
 Aclkin [cmp_clk rdy_en] [cmp_clk_s rdy_en_s] to_digital
 Adelay cmp_clk_s cmp_rdy_raw ready_delay
 Agate [cmp_rdy_raw rdy_en_s] cmp_rdy_s gate_and
@@ -30,17 +30,17 @@ Ardy [cmp_rdy_s] [cmp_rdy] to_analog
 * logic
 Ain [clk rst_n pd cmp_p cmp_n cmp_rdy] [clk_d rst_n_d pd_d cmp_p_d cmp_n_d cmp_rdy_d] to_digital
 Alogic [clk_d rst_n_d pd_d cmp_p_d cmp_n_d cmp_rdy_d]
-+ [ph_rst_d ph_trk_d ph_i2_d ph_add_d ph_ca2_d ph_i1_d cmp_clk_d up2_d up1_d up0_d dn2_d dn1_d dn0_d dac_o_d dac14_d dac13_d dac12_d dac11_d dac10_d dac9_d dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d code3_d code2_d code1_d code0_d pd_a_d cut_d]
++ [ph_rst_d ph_trk_d ph_i2_d ph_add_d ph_ca2_d ph_i1_d cmp_clk_d up2_d up1_d up0_d dn2_d dn1_d dn0_d dac_o_d dac14_d dac13_d dac12_d dac11_d dac10_d dac9_d dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d code3_d code2_d code1_d code0_d pd_a_d cut_d zi1_d zi2_d ovl_d]
 + logic
-Aout [ph_rst_d ph_trk_d ph_i2_d ph_add_d ph_ca2_d ph_i1_d cmp_clk_d up2_d up1_d up0_d dn2_d dn1_d dn0_d dac_o_d dac14_d dac13_d dac12_d dac11_d dac10_d dac9_d dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d code3_d code2_d code1_d code0_d pd_a_d cut_d]
-+ [ph_rst ph_trk ph_i2 ph_add ph_ca2 ph_i1 cmp_clk up2 up1 up0 dn2 dn1 dn0 dac_o dac14 dac13 dac12 dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 code3 code2 code1 code0 pd_a cut] to_analog
+Aout [ph_rst_d ph_trk_d ph_i2_d ph_add_d ph_ca2_d ph_i1_d cmp_clk_d up2_d up1_d up0_d dn2_d dn1_d dn0_d dac_o_d dac14_d dac13_d dac12_d dac11_d dac10_d dac9_d dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d code3_d code2_d code1_d code0_d pd_a_d cut_d zi1_d zi2_d ovl_d]
++ [ph_rst ph_trk ph_i2 ph_add ph_ca2 ph_i1 cmp_clk up2 up1 up0 dn2 dn1 dn0 dac_o dac14 dac13 dac12 dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 code3 code2 code1 code0 pd_a cut zi1 zi2 ovl] to_analog
 .model logic d_cosim simulation="build/cosim/cosim_wrap.so" delay=50p
 .model to_digital adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
 .control
 set num_threads=1
-save x cmp_rdy ph_rst ph_trk ph_i2 ph_add ph_ca2 ph_i1 cmp_clk up2 up1 up0 dn2 dn1 dn0 dac_o dac14 dac13 dac12 dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 code3 code2 code1 code0 pd_a cut
+save x cmp_rdy ph_rst ph_trk ph_i2 ph_add ph_ca2 ph_i1 cmp_clk up2 up1 up0 dn2 dn1 dn0 dac_o dac14 dac13 dac12 dac11 dac10 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 code3 code2 code1 code0 pd_a cut zi1 zi2 ovl
 tran 1.5625n 1050.0000n 0 50p
 
 * find slot 0 of the first period
@@ -61,25 +61,25 @@ let expected_decisions[12] = 2
 let expected_decisions[25] = 0
 let p = 0
 while p lt nper
-  let t5 = t0 + (16*p + 5)*tslot
+  let t4 = t0 + (16*p + 4)*tslot
   let t9 = t0 + (16*p + 9)*tslot
   let t16 = t0 + (16*p + 16)*tslot
   let n = expected_decisions[p]
   let nnext = n + 1
   if n gt 0
     let tlast = -1
-    meas tran tlast when v(cmp_rdy)=0.6 rise=$&n from=$&t5 to=$&t9
+    meas tran tlast when v(cmp_rdy)=0.6 rise=$&n from=$&t4 to=$&t9
     if tlast lt 0
       echo period $&p: fewer than $&n decisions
       let decision_errors = decision_errors + 1
     else
       if n eq 4
-        let sar_last_bit_ns = max(sar_last_bit_ns, (tlast - t5)*1e9)
+        let sar_last_bit_ns = max(sar_last_bit_ns, (tlast - t4)*1e9)
       end
     end
   end
   let textra = -1
-  meas tran textra when v(cmp_rdy)=0.6 rise=$&nnext from=$&t5 to=$&t16
+  meas tran textra when v(cmp_rdy)=0.6 rise=$&nnext from=$&t4 to=$&t16
   if textra gt 0
     echo period $&p: more than $&n decisions
     let decision_errors = decision_errors + 1
@@ -107,7 +107,7 @@ end
 
 * sample the outputs around pd
 * pd with the clock stopped
-foreach name ph_rst ph_trk ph_i2 ph_add ph_ca2 ph_i1 cmp_clk dac_o up2 dn2 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 dac11 dac12 dac13 dac14
+foreach name ph_rst ph_trk ph_i2 ph_add ph_ca2 ph_i1 cmp_clk dac_o up2 dn2 zi1 zi2 ovl dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 dac11 dac12 dac13 dac14
   meas tran probe find v($name) at=1015.5000n
   if probe gt 0.6
     echo pd with the clock stopped: $name high
@@ -122,7 +122,7 @@ foreach name pd_a
   end
 end
 * pd with the clock running
-foreach name ph_rst ph_trk ph_i2 ph_add ph_ca2 ph_i1 cmp_clk dac_o up2 dn2 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 dac11 dac12 dac13 dac14
+foreach name ph_rst ph_trk ph_i2 ph_add ph_ca2 ph_i1 cmp_clk dac_o up2 dn2 zi1 zi2 ovl dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 dac11 dac12 dac13 dac14
   meas tran probe find v($name) at=1035.0000n
   if probe gt 0.6
     echo pd with the clock running: $name high
@@ -137,7 +137,7 @@ foreach name pd_a
   end
 end
 * released before slot 0
-foreach name ph_rst ph_trk ph_i2 ph_add ph_ca2 ph_i1 cmp_clk dac_o up2 dn2 pd_a dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 dac11 dac12 dac13 dac14
+foreach name ph_rst ph_trk ph_i2 ph_add ph_ca2 ph_i1 cmp_clk dac_o up2 dn2 pd_a zi1 zi2 ovl dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 dac11 dac12 dac13 dac14
   meas tran probe find v($name) at=1043.5938n
   if probe gt 0.6
     echo released before slot 0: $name high
@@ -145,14 +145,14 @@ foreach name ph_rst ph_trk ph_i2 ph_add ph_ca2 ph_i1 cmp_clk dac_o up2 dn2 pd_a 
   end
 end
 * slot 0 after release
-foreach name ph_i2 ph_add ph_ca2 ph_i1 cmp_clk dac_o up2 dn2 pd_a dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 dac11 dac12 dac13 dac14
+foreach name ph_i2 ph_add ph_ca2 ph_i1 cmp_clk dac_o up2 dn2 pd_a zi2 ovl dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 dac11 dac12 dac13 dac14
   meas tran probe find v($name) at=1045.2563n
   if probe gt 0.6
     echo slot 0 after release: $name high
     let pd_errors = pd_errors + 1
   end
 end
-foreach name ph_rst ph_trk
+foreach name ph_rst ph_trk zi1
   meas tran probe find v($name) at=1045.2563n
   if probe lt 0.6
     echo slot 0 after release: $name low
@@ -160,14 +160,14 @@ foreach name ph_rst ph_trk
   end
 end
 * slot 1 after release
-foreach name ph_rst ph_add ph_ca2 ph_i1 cmp_clk dac_o up2 dn2 pd_a dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 dac11 dac12 dac13 dac14
+foreach name ph_rst ph_add ph_ca2 ph_i1 cmp_clk dac_o up2 dn2 pd_a zi2 ovl dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 dac11 dac12 dac13 dac14
   meas tran probe find v($name) at=1046.8188n
   if probe gt 0.6
     echo slot 1 after release: $name high
     let pd_errors = pd_errors + 1
   end
 end
-foreach name ph_trk ph_i2
+foreach name ph_trk ph_i2 zi1
   meas tran probe find v($name) at=1046.8188n
   if probe lt 0.6
     echo slot 1 after release: $name low
@@ -176,7 +176,7 @@ foreach name ph_trk ph_i2
 end
 
 * sample every slot at mid-slot
-linearize v(ph_rst) v(ph_trk) v(ph_i2) v(ph_add) v(ph_ca2) v(ph_i1) v(cmp_clk) v(up2) v(up1) v(up0) v(dn2) v(dn1) v(dn0) v(dac_o) v(dac14) v(dac13) v(dac12) v(dac11) v(dac10) v(dac9) v(dac8) v(dac7) v(dac6) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(code3) v(code2) v(code1) v(code0) v(pd_a) v(cut)
+linearize v(ph_rst) v(ph_trk) v(ph_i2) v(ph_add) v(ph_ca2) v(ph_i1) v(cmp_clk) v(up2) v(up1) v(up0) v(dn2) v(dn1) v(dn0) v(dac_o) v(dac14) v(dac13) v(dac12) v(dac11) v(dac10) v(dac9) v(dac8) v(dac7) v(dac6) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(code3) v(code2) v(code1) v(code0) v(pd_a) v(cut) v(zi1) v(zi2) v(ovl)
 let t0 = tran1.t0
 let tslot = tran1.tslot
 let nper = tran1.nper
@@ -244,14 +244,17 @@ while p lt nper
     let bad = ((v(ph_rst)[idx] gt 0.6) ne ((s eq 0) or (s eq 8)))
     let bad = bad + ((v(ph_trk)[idx] gt 0.6) ne (s le 1))
     let bad = bad + ((v(ph_i2)[idx] gt 0.6) ne ((s ge 1) and (s le 7)))
-    let bad = bad + ((v(ph_add)[idx] gt 0.6) ne ((s ge 2) and (s le 4)))
-    let bad = bad + ((v(ph_ca2)[idx] gt 0.6) ne ((s ge 5) and (s le 7)))
+    let bad = bad + ((v(ph_add)[idx] gt 0.6) ne ((s ge 2) and (s le 3)))
+    let bad = bad + ((v(ph_ca2)[idx] gt 0.6) ne ((s ge 4) and (s le 7)))
+    let bad = bad + ((v(zi1)[idx] gt 0.6) ne ((p lt 8) and (s le 1)))
+    let bad = bad + ((v(zi2)[idx] gt 0.6) ne ((p lt 8) and (s ge 9)))
+    let bad = bad + (v(ovl)[idx] gt 0.6)
     let bad = bad + ((v(ph_i1)[idx] gt 0.6) ne (s ge 9))
     let bad = bad + ((v(dac_o)[idx] gt 0.6) ne ((s ge 9) or ((s eq 0) and (p gt 0))))
-    if (s ge 9) or (s le 4)
+    if (s ge 9) or (s le 3)
       let bad = bad + (v(cmp_clk)[idx] gt 0.6)
     end
-    if (s ge 12) or (s le 4)
+    if (s ge 12) or (s le 3)
       let bad = bad + (v(up2)[idx] gt 0.6) + (v(up1)[idx] gt 0.6) + (v(up0)[idx] gt 0.6) + (v(dn2)[idx] gt 0.6) + (v(dn1)[idx] gt 0.6) + (v(dn0)[idx] gt 0.6)
     end
     if (s ge 1) and (s le 8)

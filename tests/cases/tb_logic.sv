@@ -6,6 +6,8 @@ module tb_logic;
     localparam real HALF_PERIOD = 0.78125;
     localparam int  PERIODS = 240;
     localparam int  UNITS = 15;
+    localparam int  HOLD_PERIODS = 8;
+    localparam int  OVERLOAD_RUN = 8;
 
     logic        clk;
     logic        clock_enable;
@@ -20,6 +22,7 @@ module tb_logic;
     logic        dac_o;
     logic [3:0]  code;
     logic        pd_a, cut;
+    logic        zi1, zi2, ovl;
 
     gopshare_logic dut (.*);
 
@@ -28,6 +31,8 @@ module tb_logic;
     int reset_unknowns = 0;
     int checked_periods = 0;
     int cut_periods = 0;
+    int held_periods = 0;
+    int overload_periods = 0;
 
     // Clock
     always begin
@@ -74,9 +79,9 @@ module tb_logic;
     endtask
 
     // Count unknown output bits after reset
-    logic [34:0] all_outputs;
+    logic [37:0] all_outputs;
     assign all_outputs = {ph_rst, ph_trk, ph_i2, ph_add, ph_ca2, ph_i1, cmp_clk,
-                          up, dn, dac_o, dac, code, pd_a, cut};
+                          up, dn, dac_o, dac, code, pd_a, cut, zi1, zi2, ovl};
     logic reset_seen = 1'b0;
 
     always @(negedge clk or posedge cmp_clk or negedge cmp_clk) begin
@@ -113,6 +118,13 @@ module tb_logic;
     bit  loaded = 1'b0;
     int  held_units [UNITS];
     int  hold_pattern = 0;
+    int  force_code = -1;
+
+    // Reference integrator reset and overload detector
+    int  ref_held = 0;
+    int  ref_run = 0;
+    bit  ref_zero = 1'b0;
+    bit  ref_ovl = 1'b0;
 
     function automatic int filled_code(input int value, input int taken);
         int result;
@@ -129,22 +141,45 @@ module tb_logic;
     always @(negedge clk) begin
         if (!reset_seen) begin
         end else if (!running || pd_a) begin
-            if ({ph_rst, ph_trk, ph_i2, ph_add, ph_ca2, ph_i1, cmp_clk, dac_o, dac} != '0)
+            if ({ph_rst, ph_trk, ph_i2, ph_add, ph_ca2, ph_i1, cmp_clk, dac_o, dac, zi1, zi2, ovl} != '0)
                 fail("outputs not low while held");
             if (pd_a) begin
                 period_started = 1'b0;
                 loaded = 1'b0;
+                ref_held = 0;
+                ref_run = 0;
             end
         end else begin
+            // New period: held after release, or reset after a run of end codes
+            if (slot == 0) begin
+                ref_ovl = 1'b0;
+                if (ref_held < HOLD_PERIODS) begin
+                    ref_zero = 1'b1;
+                    ref_held++;
+                    ref_run = 0;
+                    held_periods++;
+                end else if (ref_run >= OVERLOAD_RUN) begin
+                    ref_zero = 1'b1;
+                    ref_ovl = 1'b1;
+                    ref_run = 0;
+                    overload_periods++;
+                end else begin
+                    ref_zero = 1'b0;
+                end
+            end
+            if (zi1 != (ref_zero && slot <= 1)) fail($sformatf("zi1 in slot %0d", slot));
+            if (zi2 != (ref_zero && slot >= 9)) fail($sformatf("zi2 in slot %0d", slot));
+            if (ovl != ref_ovl) fail($sformatf("ovl in slot %0d", slot));
+
             if (ph_rst != (slot == 0 || slot == 8)) fail($sformatf("ph_rst in slot %0d", slot));
             if (ph_trk != (slot <= 1)) fail($sformatf("ph_trk in slot %0d", slot));
             if (ph_i2 != (slot >= 1 && slot <= 7)) fail($sformatf("ph_i2 in slot %0d", slot));
-            if (ph_add != (slot >= 2 && slot <= 4)) fail($sformatf("ph_add in slot %0d", slot));
-            if (ph_ca2 != (slot >= 5 && slot <= 7)) fail($sformatf("ph_ca2 in slot %0d", slot));
+            if (ph_add != (slot >= 2 && slot <= 3)) fail($sformatf("ph_add in slot %0d", slot));
+            if (ph_ca2 != (slot >= 4 && slot <= 7)) fail($sformatf("ph_ca2 in slot %0d", slot));
             if (ph_i1 != (slot >= 9)) fail($sformatf("ph_i1 in slot %0d", slot));
             if (dac_o != (slot >= 9 || (slot == 0 && loaded))) fail($sformatf("dac_o in slot %0d", slot));
-            if ((slot >= 9 || slot <= 4) && cmp_clk) fail($sformatf("cmp_clk in slot %0d", slot));
-            if ((slot >= 12 || slot <= 4) && {up, dn} != '0) fail($sformatf("up/dn in slot %0d", slot));
+            if ((slot >= 9 || slot <= 3) && cmp_clk) fail($sformatf("cmp_clk in slot %0d", slot));
+            if ((slot >= 12 || slot <= 3) && {up, dn} != '0) fail($sformatf("up/dn in slot %0d", slot));
             if (slot >= 1 && slot <= 8 && dac != '0) fail($sformatf("dac in slot %0d", slot));
             if (slot == 0 && loaded) begin
                 for (int u = 0; u < UNITS; u++)
@@ -154,15 +189,17 @@ module tb_logic;
             // Start a conversion with a new adder value
             if (slot == 1) begin
                 target = $unsigned($random(seed)) % 16;
+                if (force_code >= 0) target = force_code;
                 adder = target + 0.5;
                 hold_pattern++;
                 if (hold_pattern % 17 == 5)       allowed = 0;
                 else if (hold_pattern % 17 == 11) allowed = 1 + $unsigned($random(seed)) % 3;
                 else                              allowed = 4;
+                if (force_code >= 0)              allowed = 4;
                 decision_delay = 0.35 + 0.05 * ($unsigned($random(seed)) % 5);
                 period_started = 1'b1;
             end
-            if (slot == 4) decisions = 0;
+            if (slot == 3) decisions = 0;
 
             // Check the result of the period
             if (slot == 12 && period_started) begin
@@ -177,6 +214,8 @@ module tb_logic;
                     if (dac[u] != held_units[u]) fail($sformatf("unit %0d select, pointer %0d", u, pointer));
                 end
                 pointer = (pointer + expected_code) % UNITS;
+                if (expected_code == 0 || expected_code == 15) ref_run++;
+                else                                           ref_run = 0;
                 loaded = 1'b1;
                 checked_periods++;
                 if (allowed < 4) cut_periods++;
@@ -244,6 +283,15 @@ module tb_logic;
         if (!(ph_rst && ph_trk)) fail("period did not start at slot 0 on the third edge");
         run_periods(20);
 
+        $display("tb_logic: overload, code 15 for 20 periods, then code 0 for 20");
+        wait_slot(2);
+        force_code = 15;
+        run_periods(20);
+        force_code = 0;
+        run_periods(20);
+        force_code = -1;
+        run_periods(20);
+
         $display("tb_logic: reset in operation");
         wait_slot(2);
         rst_n = 1'b0;
@@ -256,6 +304,8 @@ module tb_logic;
 
         $display("checked_periods = %0d", checked_periods);
         $display("cut_periods = %0d", cut_periods);
+        $display("held_periods = %0d", held_periods);
+        $display("overload_periods = %0d", overload_periods);
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
         $finish;
