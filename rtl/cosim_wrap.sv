@@ -8,7 +8,7 @@
 //                        5 ph_i1, 6 cmp_clk, 7 up[2], 8 up[1], 9 up[0],
 //                        10 dn[2], 11 dn[1], 12 dn[0], 13 dac_o,
 //                        14 to 28 dac[14] down to dac[0] (dac[i] on pin 28-i),
-//                        29 to 32 code[3] down to code[0], 33 pd_a, 34 cut,
+//                        29 to 32 code[3] down to code[0], 33 pd_an, 34 cut,
 //                        35 zi1, 36 zi2, 37 ovl
 
 module cosim_wrap (
@@ -17,10 +17,14 @@ module cosim_wrap (
 );
 
     logic        ph_rst, ph_trk, ph_i2, ph_add, ph_ca2, ph_i1;
-    logic        cmp_clk, dac_o, pd_a, cut, zi1, zi2, ovl;
+    logic        cmp_clk, dac_o, pd_a, pd_an, cut, zi1, zi2, ovl;
     logic [2:0]  up, dn;
     logic [14:0] dac;
     logic [3:0]  code;
+
+    // pd_a holds the logic only; the analog blocks take pd_an
+    logic unused_pd_a;
+    assign unused_pd_a = pd_a;
 
     gopshare_logic u_logic (
         .clk     (inputs[5]),
@@ -42,6 +46,7 @@ module cosim_wrap (
         .dac_o   (dac_o),
         .code    (code),
         .pd_a    (pd_a),
+        .pd_an   (pd_an),
         .cut     (cut),
         .zi1     (zi1),
         .zi2     (zi2),
@@ -49,6 +54,6 @@ module cosim_wrap (
     );
 
     assign outputs = {ph_rst, ph_trk, ph_i2, ph_add, ph_ca2, ph_i1, cmp_clk,
-                      up, dn, dac_o, dac, code, pd_a, cut, zi1, zi2, ovl};
+                      up, dn, dac_o, dac, code, pd_an, cut, zi1, zi2, ovl};
 
 endmodule

@@ -20,6 +20,7 @@ module gopshare_logic (
     output logic        dac_o,
     output logic [3:0]  code,
     output logic        pd_a,
+    output logic        pd_an,
     output logic        cut,
     output logic        zi1,
     output logic        zi2,
@@ -42,7 +43,8 @@ module gopshare_logic (
         .clk   (clk),
         .rst_n (rst_n),
         .pd    (pd),
-        .pd_a  (pd_a)
+        .pd_a  (pd_a),
+        .pd_an (pd_an)
     );
 
     phasegen u_phasegen (

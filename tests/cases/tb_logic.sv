@@ -21,7 +21,7 @@ module tb_logic;
     logic [14:0] dac;
     logic        dac_o;
     logic [3:0]  code;
-    logic        pd_a, cut;
+    logic        pd_a, pd_an, cut;
     logic        zi1, zi2, ovl;
 
     gopshare_logic dut (.*);
@@ -79,9 +79,9 @@ module tb_logic;
     endtask
 
     // Count unknown output bits after reset
-    logic [37:0] all_outputs;
+    logic [38:0] all_outputs;
     assign all_outputs = {ph_rst, ph_trk, ph_i2, ph_add, ph_ca2, ph_i1, cmp_clk,
-                          up, dn, dac_o, dac, code, pd_a, cut, zi1, zi2, ovl};
+                          up, dn, dac_o, dac, code, pd_a, pd_an, cut, zi1, zi2, ovl};
     logic reset_seen = 1'b0;
 
     always @(negedge clk or posedge cmp_clk or negedge cmp_clk) begin
@@ -256,6 +256,7 @@ module tb_logic;
         pd = 1'b1;
         #0.001;
         if (!pd_a) fail("pd_a did not rise at once");
+        if (!pd_an) fail("pd_an did not rise at once");
         #0.01;
         if ({ph_rst, ph_trk, ph_i2, ph_add, ph_ca2, ph_i1, cmp_clk, dac_o, dac} != '0)
             fail("outputs not low at once in power-down");
@@ -269,6 +270,7 @@ module tb_logic;
         #5 pd = 1'b1;
         #0.001;
         if (!pd_a) fail("pd_a did not rise with the clock stopped");
+        if (!pd_an) fail("pd_an did not rise with the clock stopped");
         if ({ph_rst, ph_trk, ph_i2, ph_add, ph_ca2, ph_i1, cmp_clk, dac_o, dac} != '0)
             fail("outputs not low in power-down with the clock stopped");
         #20 clock_enable = 1'b1;
@@ -277,6 +279,7 @@ module tb_logic;
         repeat (2) @(posedge clk);
         #0.1;
         if (pd_a) fail("pd_a still high two edges after release");
+        if (pd_an) fail("pd_an still high two edges after release");
         if (ph_rst || ph_trk) fail("period started before the third edge");
         @(posedge clk);
         #0.1;
@@ -297,6 +300,7 @@ module tb_logic;
         rst_n = 1'b0;
         #0.001;
         if (!pd_a) fail("pd_a did not follow rst_n");
+        if (pd_an) fail("a logic reset powered the analog blocks down");
         pointer = 0;
         repeat (3) @(posedge clk);
         #0.2 rst_n = 1'b1;
