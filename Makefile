@@ -4,26 +4,56 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CROSSED := ss_cold_hv ff_cold ff_hot_lv ss_cold_bcs ff_hot_wcs
+PROGRESS := build/loop_progress.txt
 
 include rtl/rtl.mk
 
-.PHONY: all tables sim wakeup startup test check clean
+.PHONY: all deps tables sim overload headroom crossed test check clean
 
-all: cosim
+all: deps cosim
+
+# Python packages of the measurements and tests
+deps: build/.deps
+
+build/.deps: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # sizing tables, committed with their generator
-tables:
+tables: deps
 	$(PYTHON) scripts/gmid_tables.py
 
-# whole modulator at one corner, without mismatch
-sim: cosim
-	signoff sim signoff/gopshare.toml loop --corner $(CORNER) --samples 0
+# whole modulator at one corner, without mismatch, with its progress as it runs
+sim: all
+	@mkdir -p build && : > $(PROGRESS)
+	@tail -f $(PROGRESS) & tailer=$$!; \
+	LOOP_PROGRESS=$(CURDIR)/$(PROGRESS) signoff sim signoff/gopshare.toml loop --corner $(CORNER) --samples 0; \
+	status=$$?; kill $$tailer; exit $$status
 
-# benches too long for CI, at one corner
-wakeup startup: cosim
-	signoff sim benches/slow_benches.toml $@ --corner $(CORNER) --samples 0
+# transistor overload case: 1.5 times full scale for 20 periods, then -3 dBFS
+overload: all
+	@for corner in tt ss_cold; do \
+	  echo "overload at $$corner"; \
+	  LOOP_CASE=overload signoff sim signoff/gopshare.toml loop --corner $$corner --samples 0 || exit 1; \
+	done
 
-test: cosim
+# operating-point table of both OTAs at every corner
+headroom: all
+	@for corner in tt ss_cold ss_hot ff_hot; do \
+	  signoff sim signoff/gopshare.toml headroom --corner $$corner --samples 0 || exit 1; \
+	done
+
+# one bench at the crossed corners, outside CI: make crossed BENCH=settle
+crossed: all
+	@test -n "$(BENCH)" || { echo "give BENCH=name"; exit 1; }
+	@for corner in $(CROSSED); do \
+	  echo "$(BENCH) at $$corner"; \
+	  signoff sim crossed/gopshare_crossed.toml $(BENCH) --corner $$corner --samples 0 || exit 1; \
+	done
+
+test: all
 	$(PYTHON) -m pytest -v tests
 
 check: test

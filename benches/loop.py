@@ -13,7 +13,7 @@ sys.path.insert(0, ROOT)
 
 import numpy as np                      # noqa: E402
 
-from gopshare import measure, rawfile   # noqa: E402
+from gopshare import measure, netlist, rawfile   # noqa: E402
 
 PERIOD = 25e-9
 SLOT = PERIOD / 16
@@ -23,7 +23,8 @@ AMPLITUDE = 0.5 * 10 ** (-3 / 20)      # differential peak, -3 dBFS
 PHASE = 0.28
 RESET_END = 1.0e-9
 COSIM = os.path.join(ROOT, "build", "cosim", "cosim_wrap.so")
-PERIODS = 120                           # CPU budget; see the design notes
+HELD = 8                                # periods with both integrators held in reset after release
+RUNNING = 128                           # periods judged and kept for the model comparison
 
 DECK = """gopshare loop
 .include {header}
@@ -31,17 +32,17 @@ DECK = """gopshare loop
 .include {root}/cells/modulator.spice
 
 * logic in d_cosim; pin order as in rtl/cosim_wrap.sv
-aindig [clk rst_n pd cmp_p cmp_n cmp_rdy] [dclk drst_n dpd dcmp_p dcmp_n dcmp_rdy] to_digital
+aindig [rst_n pd cmp_p cmp_n cmp_rdy] [drst_n dpd dcmp_p dcmp_n dcmp_rdy] to_digital
 alogic [dclk drst_n dpd dcmp_p dcmp_n dcmp_rdy]
 + [drst dtrk di2 dadd dca2 di1 dcmpclk dup2 dup1 dup0 ddn2 ddn1 ddn0 ddaco
 + ddac14 ddac13 ddac12 ddac11 ddac10 ddac9 ddac8 ddac7 ddac6 ddac5 ddac4 ddac3 ddac2 ddac1 ddac0
-+ dcode3 dcode2 dcode1 dcode0 dpd_a dcut] logic
++ dcode3 dcode2 dcode1 dcode0 dpd_an dcut dzi1 dzi2 dovl] logic
 aoutan [drst dtrk di2 dadd dca2 di1 dcmpclk dup2 dup1 dup0 ddn2 ddn1 ddn0 ddaco
 + ddac14 ddac13 ddac12 ddac11 ddac10 ddac9 ddac8 ddac7 ddac6 ddac5 ddac4 ddac3 ddac2 ddac1 ddac0
-+ dcode3 dcode2 dcode1 dcode0 dpd_a dcut]
++ dcode3 dcode2 dcode1 dcode0 dpd_an dcut dzi1 dzi2 dovl]
 + [l_rst l_trk l_i2 l_add l_ca2 l_i1 l_cmpclk l_up2 l_up1 l_up0 l_dn2 l_dn1 l_dn0 l_daco
 + l_dac14 l_dac13 l_dac12 l_dac11 l_dac10 l_dac9 l_dac8 l_dac7 l_dac6 l_dac5 l_dac4 l_dac3 l_dac2 l_dac1 l_dac0
-+ code3 code2 code1 code0 l_pd cut] to_analog
++ code3 code2 code1 code0 l_pd cut l_zi1 l_zi2 ovl] to_analog
 * delays set to the logic's own gate delays; the defaults of 1 ns would stop the SAR after two bits
 .model logic d_cosim simulation="{cosim}" delay=50p
 .model to_digital adc_bridge in_low={vddd_half} in_high={vddd_half} rise_delay=10p fall_delay=10p
@@ -69,18 +70,21 @@ rcm vcm_s vcm 10
 ibias 0 ibias 10u
 ribias 0 ibias 10meg
 
-* clock, reset and power-down with real edges
-vclk clk_s 0 pulse(0 {{vddd}} {clk_delay} 50p 50p {clk_high} {slot})
-rclk clk_s clk 50
-* out of reset from the start: the loop starts at its operating point, and a reset
-* would power the analog blocks down for two clock edges (design notes)
-vrst rst_n 0 {{vddd}}
+* CLK feeds only the logic, so it is made in the event domain: an analog pulse and its
+* bridge cost about 8% more CPU time for the same edges (design notes)
+vcntl cntl 0 0
+aclk cntl dclk clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[{clk_hz} {clk_hz}] duty_cycle=0.5 init_phase=180
++ rise_delay=1p fall_delay=1p
+
+* logic reset released at the start; the integrators stay in reset for the first periods
+vrst rst_n 0 pwl(0 0 {reset_end} 0 {reset_rise} {{vddd}})
 vpd pd 0 0
 
 xmod inp inn x2op x2on vrefp vrefn vcm ibias
 + l_rst l_trk l_i2 l_add l_ca2 l_i1 l_cmpclk l_up2 l_up1 l_up0 l_dn2 l_dn1 l_dn0 l_daco l_pd
 + l_dac0 l_dac1 l_dac2 l_dac3 l_dac4 l_dac5 l_dac6 l_dac7 l_dac8 l_dac9 l_dac10 l_dac11 l_dac12 l_dac13 l_dac14
-+ cmp_p cmp_n cmp_rdy vdda vssa modulator
++ l_zi1 l_zi2 cmp_p cmp_n cmp_rdy vdda vssa modulator
 
 * next stage: 0.25 pF per side tracks the x2 pins during PH_I2 and holds after it
 xnsinv l_i2b l_i2 vdda 0 nsinv
@@ -101,7 +105,7 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 set num_threads=1
 * XSPICE lowers trtol from 7 to 1 for the whole circuit; keep the analog default (design notes)
 set xtrtol=7
-save v(xmod.ph_trk) v(xmod.ph_i1) v(xmod.ph_i2) v(code3) v(code2) v(code1) v(code0) v(cut)
+save v(xmod.ph_trk) v(xmod.ph_i1) v(xmod.ph_i2) v(code3) v(code2) v(code1) v(code0) v(cut) v(ovl)
 + v(xmod.x1p) v(xmod.x1n) v(nsp) v(nsn) v(xmod.up) v(xmod.un) v(xmod.s1p) v(xmod.s1n)
 + i(vdda) i(vrefp) i(vrefn) i(vcm) v(ibias)
 * start from the slot-0 operating point of everything but the comparator (design notes)
@@ -113,7 +117,7 @@ meas tran ivcm avg i(vcm) from={t_power} to={tstop}
 meas tran vibias avg v(ibias) from={t_power} to={tstop}
 echo "MEAS ivdda=$&ivdda irefp=$&irefp irefn=$&irefn ivcm=$&ivcm vibias=$&vibias"
 set filetype=binary
-write {raw} v(xmod.ph_trk) v(xmod.ph_i1) v(xmod.ph_i2) v(code3) v(code2) v(code1) v(code0) v(cut) v(xmod.x1p) v(xmod.x1n) v(nsp) v(nsn) v(xmod.up) v(xmod.un) v(xmod.s1p) v(xmod.s1n)
+write {raw} v(xmod.ph_trk) v(xmod.ph_i1) v(xmod.ph_i2) v(code3) v(code2) v(code1) v(code0) v(cut) v(ovl) v(xmod.x1p) v(xmod.x1n) v(nsp) v(nsn) v(xmod.up) v(xmod.un) v(xmod.s1p) v(xmod.s1n)
 rusage all
 .endc
 .end
@@ -139,7 +143,7 @@ vlo lo 0 0
 xmod inp inn x2op x2on vrefp vrefn vcm ibias
 + hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ cmp_p cmp_n cmp_rdy vdda vssa modulator
++ lo lo cmp_p cmp_n cmp_rdy vdda vssa modulator
 rcmpp cmp_p 0 1meg
 rcmpn cmp_n 0 1meg
 rcmpr cmp_rdy 0 1meg
@@ -214,16 +218,34 @@ def corner_env(args):
 
 
 def write_deck(path, header, netlist, periods, raw, vddd, ic):
-    tstop = RESET_END + 2 * SLOT + periods * PERIOD
+    tstop = RESET_END + 4 * SLOT + periods * PERIOD
     text = DECK.format(
         header=header, netlist=netlist, root=ROOT, cosim=COSIM, vddd_v=vddd, vddd_half=vddd / 2,
         half=AMPLITUDE / 2, nhalf=-AMPLITUDE / 2, tone=TONE_HZ, phase_deg=math.degrees(PHASE),
-        clk_delay=f"{RESET_END + 0.5 * SLOT:.6e}", clk_high=f"{SLOT / 2 - 50e-12:.6e}",
-        slot=f"{SLOT:.6e}", reset_end=f"{RESET_END:.3e}", reset_rise=f"{RESET_END + 50e-12:.4e}",
-        tstop=f"{tstop:.6e}", t_power=f"{RESET_END + 8 * PERIOD:.6e}", raw=raw, ic=ic)
+        clk_hz=f"{1 / SLOT:.6e}", reset_end=f"{RESET_END:.3e}", reset_rise=f"{RESET_END + 50e-12:.4e}",
+        tstop=f"{tstop:.6e}", t_power=f"{RESET_END + 4 * SLOT + HELD * PERIOD:.6e}", raw=raw, ic=ic)
     with open(path, "w") as f:
         f.write(text)
     return tstop
+
+
+def simulate(deck, workdir, log_path, tstop, periods):
+    """Run ngspice on the deck and pass on the logic's progress lines as they come."""
+    progress_file = os.environ.get("LOOP_PROGRESS")
+    progress = re.compile(rb"^cosim: (\d+) periods")
+    with open(log_path, "wb") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=workdir, stdin=subprocess.DEVNULL,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        for line in process.stdout:
+            log.write(line)
+            match = progress.match(line)
+            if match:
+                text = f"loop: {match.group(1).decode()} of {periods} periods simulated"
+                print(text, flush=True)
+                if progress_file:
+                    with open(progress_file, "a") as f:
+                        f.write(text + "\n")
+        return process.wait()
 
 
 def parse_log(log):
@@ -271,7 +293,8 @@ def analyse(data, vdd, periods):
     cs1 = measure.sample(t, (data["v(xmod.up)"] - data["v(xmod.s1p)"])
                          - (data["v(xmod.un)"] - data["v(xmod.s1n)"]), edges)
     cut = measure.crossings(t, data["v(cut)"], half, rising=True).size
-    return codes, inputs, edges, i1_end, i2_end, x1, x2, cs1, cut
+    overloads = measure.crossings(t, data["v(ovl)"], half, rising=True).size
+    return codes, inputs, edges, i1_end, i2_end, x1, x2, cs1, cut, overloads
 
 
 def write_periods(path, start, codes, inputs, cs1, i1_end, x1, i2_end, x2):
@@ -288,31 +311,40 @@ def write_periods(path, start, codes, inputs, cs1, i1_end, x1, i2_end, x2):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--periods", type=int, default=int(os.environ.get("LOOP_PERIODS", PERIODS)))
+    parser.add_argument("--running", type=int, default=int(os.environ.get("LOOP_RUNNING", RUNNING)),
+                        help="periods after the held ones; fewer than 128 only for a quick look")
     args = parser.parse_args()
-    header, netlist, workdir, vdd, vddd = corner_env(args)
+    periods = HELD + args.running
+    header, netlist_path, workdir, vdd, vddd = corner_env(args)
     if not os.path.exists(COSIM):
         sys.exit(f"loop: {COSIM} is missing; run make cosim")
 
     deck = os.path.join(workdir, "loop.sp")
     raw = os.path.join(workdir, "loop.raw")
     log_path = os.path.join(workdir, "loop.log")
-    ic = initial_state(workdir, header, netlist)
-    write_deck(deck, header, netlist, args.periods, raw, vddd, ic)
-    print(f"loop: simulating {args.periods} periods in {workdir}", flush=True)
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path) as f:
+    ic = initial_state(workdir, header, netlist_path)
+    tstop = write_deck(deck, header, netlist_path, periods, raw, vddd, ic)
+    with open(netlist_path) as f, open(os.path.join(ROOT, "cells", "modulator.spice")) as g:
+        cells = [f.read(), g.read()]
+    with open(deck) as f:
+        bench = f.read()
+    mosfets = netlist.count_mosfets(cells + [bench], None)
+    print(f"loop: {mosfets} MOSFETs, simulating {HELD} held and {args.running} running periods in {workdir}",
+          flush=True)
+    status = simulate(deck, workdir, log_path, tstop, periods)
+    with open(log_path, errors="replace") as f:
         log = f.read()
-    if result.returncode != 0 or not os.path.exists(raw):
+    if status != 0 or not os.path.exists(raw):
         sys.stdout.write(log[-4000:])
-        sys.exit(f"loop: ngspice failed (exit {result.returncode})")
+        sys.exit(f"loop: ngspice failed (exit {status})")
     (ivdda, irefp, irefn, ivcm, vibias), cpu, iterations, timepoints = parse_log(log)
 
     data = rawfile.read(raw)
-    codes, inputs, edges, i1_end, i2_end, x1, x2, cs1, cut = analyse(data, vdd, args.periods)
+    codes, inputs, edges, i1_end, i2_end, x1, x2, cs1, cut, overloads = analyse(data, vdd, periods)
     start = edges - 2 * SLOT
-    write_periods(os.path.join(workdir, "periods.csv"), start, codes, inputs, cs1, i1_end, x1, i2_end, x2)
+    run = slice(HELD, periods)
+    write_periods(os.path.join(workdir, "periods.csv"), start[run], codes[run], inputs[run], cs1[run],
+                  i1_end, x1, i2_end, x2)
     os.remove(raw)
 
     # power of the analog blocks, comparator and drivers, with the references and bias
@@ -321,12 +353,17 @@ def main():
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"vdda_ma = {-ivdda * 1e3:.4f}")
     print(f"cut_short = {cut}")
+    print(f"overload_resets = {overloads}")
     print(f"x1_peak_mv = {np.max(np.abs(x1)) * 1e3:.2f}")
     print(f"x2_peak_mv = {np.max(np.abs(x2)) * 1e3:.2f}")
+    print(f"mosfets = {mosfets}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"iterations = {iterations}")
     print(f"timepoints = {timepoints}")
-    print(f"ser_db = {measure.ser_db(codes, inputs):.3f}")
+    if iterations <= 0:
+        sys.exit("loop: the iteration count is missing from the log")
+    print(f"mosfet_evals_m = {mosfets * iterations / periods / 1e6:.4f}")
+    print(f"ser_db = {measure.ser_db(codes[run], inputs[run]):.3f}")
 
 
 if __name__ == "__main__":

@@ -53,6 +53,21 @@ module cosim_wrap (
         .ovl     (ovl)
     );
 
+    // Report every eighth period, so that a long run shows its progress
+    int unsigned periods_done;
+
+    always_ff @(posedge ph_trk or negedge inputs[4]) begin
+        if (!inputs[4]) begin
+            periods_done <= 0;
+        end else begin
+            periods_done <= periods_done + 1;
+            if (periods_done % 8 == 7) begin
+                $display("cosim: %0d periods", periods_done + 1);
+                $fflush;
+            end
+        end
+    end
+
     assign outputs = {ph_rst, ph_trk, ph_i2, ph_add, ph_ca2, ph_i1, cmp_clk,
                       up, dn, dac_o, dac, code, pd_an, cut, zi1, zi2, ovl};
 
