@@ -56,11 +56,22 @@ crossed: all
 test: all
 	$(PYTHON) -m pytest -v tests
 
+# every configuration at once, each with its own log and time
 check: test
-	@set -e; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config; \
-	done
+	@mkdir -p build/check; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config (log in build/check/$$name.log)"; \
+	  ( start=$$(date +%s); signoff run $$config > build/check/$$name.log 2>&1; code=$$?; \
+	    echo "$$code $$(( $$(date +%s) - start ))" > build/check/$$name.status ) & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/check/$$name.log; \
+	  read code seconds < build/check/$$name.status; \
+	  echo "signoff run $$config: exit $$code after $$seconds s"; \
+	  [ "$$code" = 0 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

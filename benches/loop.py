@@ -18,9 +18,13 @@ from gopshare import measure, netlist, rawfile   # noqa: E402
 PERIOD = 25e-9
 SLOT = PERIOD / 16
 TONE_HZ = 200e3
-AMPLITUDE = 0.5 * 10 ** (-3 / 20)      # differential peak, -3 dBFS
+FULL_SCALE = 0.5                        # differential peak
+AMPLITUDE = FULL_SCALE * 10 ** (-3 / 20)  # -3 dBFS
 # the tone crosses zero in the middle of the judged outputs, where a short record sees most of it
 PHASE = 0.28
+OVERLOAD_LEVEL = 0.75                   # 1.5 times full scale, differential
+OVERLOAD_PERIODS = 20
+RECOVERY_PERIODS = 30
 RESET_END = 1.0e-9
 COSIM = os.path.join(ROOT, "build", "cosim", "cosim_wrap.so")
 HELD = 8                                # periods with both integrators held in reset after release
@@ -55,8 +59,7 @@ vssa vssa 0 0
 vddd vddd 0 {{vddd}}
 
 * input tone through 50 ohm per side
-vinp inp_s 0 sin(0.6 {half} {tone} 0 0 {phase_deg})
-vinn inn_s 0 sin(0.6 {nhalf} {tone} 0 0 {phase_deg})
+{source}
 rinp inp_s inp 50
 rinn inn_s inn 50
 
@@ -217,11 +220,28 @@ def corner_env(args):
     return header, netlist, workdir, vdd, vddd
 
 
-def write_deck(path, header, netlist, periods, raw, vddd, ic):
+def input_source(overload):
+    """Input generator lines: the tone, or a 1.5-times full-scale level and then the tone."""
+    if not overload:
+        return (f"vinp inp_s 0 sin(0.6 {AMPLITUDE / 2} {TONE_HZ} 0 0 {math.degrees(PHASE)})\n"
+                f"vinn inn_s 0 sin(0.6 {-AMPLITUDE / 2} {TONE_HZ} 0 0 {math.degrees(PHASE)})")
+    lines = []
+    for name, sign in (("inp", 1), ("inn", -1)):
+        tone = f"{sign * AMPLITUDE / 2}*sin({2 * math.pi * TONE_HZ}*time+{PHASE})"
+        lines.append(f"b{name} {name}_s 0 v = 0.6 + (time < {overload_end():.6e} ? "
+                     f"{sign * OVERLOAD_LEVEL / 2} : {tone})")
+    return "\n".join(lines)
+
+
+def overload_end():
+    """Time at which the overload input returns to the tone, about the start of a period."""
+    return RESET_END + 4 * SLOT + (HELD + OVERLOAD_PERIODS) * PERIOD
+
+
+def write_deck(path, header, netlist, periods, raw, vddd, ic, overload=False):
     tstop = RESET_END + 4 * SLOT + periods * PERIOD
-    text = DECK.format(
+    text = DECK.format(source=input_source(overload),
         header=header, netlist=netlist, root=ROOT, cosim=COSIM, vddd_v=vddd, vddd_half=vddd / 2,
-        half=AMPLITUDE / 2, nhalf=-AMPLITUDE / 2, tone=TONE_HZ, phase_deg=math.degrees(PHASE),
         clk_hz=f"{1 / SLOT:.6e}", reset_end=f"{RESET_END:.3e}", reset_rise=f"{RESET_END + 50e-12:.4e}",
         tstop=f"{tstop:.6e}", t_power=f"{RESET_END + 4 * SLOT + HELD * PERIOD:.6e}", raw=raw, ic=ic)
     with open(path, "w") as f:
@@ -313,7 +333,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--running", type=int, default=int(os.environ.get("LOOP_RUNNING", RUNNING)),
                         help="periods after the held ones; fewer than 128 only for a quick look")
+    parser.add_argument("--case", choices=("tone", "overload"), default=os.environ.get("LOOP_CASE", "tone"),
+                        help="overload: 1.5 times full scale for 20 periods, then the tone")
     args = parser.parse_args()
+    overload = args.case == "overload"
+    if overload:
+        args.running = OVERLOAD_PERIODS + RECOVERY_PERIODS
     periods = HELD + args.running
     header, netlist_path, workdir, vdd, vddd = corner_env(args)
     if not os.path.exists(COSIM):
@@ -323,7 +348,7 @@ def main():
     raw = os.path.join(workdir, "loop.raw")
     log_path = os.path.join(workdir, "loop.log")
     ic = initial_state(workdir, header, netlist_path)
-    tstop = write_deck(deck, header, netlist_path, periods, raw, vddd, ic)
+    tstop = write_deck(deck, header, netlist_path, periods, raw, vddd, ic, overload)
     with open(netlist_path) as f, open(os.path.join(ROOT, "cells", "modulator.spice")) as g:
         cells = [f.read(), g.read()]
     with open(deck) as f:
@@ -343,6 +368,17 @@ def main():
     codes, inputs, edges, i1_end, i2_end, x1, x2, cs1, cut, overloads = analyse(data, vdd, periods)
     start = edges - 2 * SLOT
     run = slice(HELD, periods)
+    if overload:
+        x1_period = measure.per_period(start, i1_end, x1, PERIOD)
+        back = measure.recovery_periods(codes, x1_period, HELD + OVERLOAD_PERIODS, 2 * 2 * FULL_SCALE / 15)
+        print("codes = " + " ".join(str(int(c)) for c in codes))
+        print("x1_mv = " + " ".join(f"{v * 1e3:.0f}" for v in x1_period))
+        print(f"overload_resets = {overloads}")
+        print(f"recovered = {int(back is not None)}")
+        if back is not None:
+            print(f"recovery_periods = {back}")
+        os.remove(raw)
+        return
     write_periods(os.path.join(workdir, "periods.csv"), start[run], codes[run], inputs[run], cs1[run],
                   i1_end, x1, i2_end, x2)
     os.remove(raw)

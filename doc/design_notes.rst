@@ -67,9 +67,11 @@ first solves the modulator without its capacitor DAC and comparator in the slot-
 starts the transient from those node voltages, with the quantizer at 0 V; the first
 conversion overwrites the quantizer's state.
 
-The logic is out of reset from t = 0. A reset at the start asserts power-down for two clock
-edges, which pulled the adder's bias line to VDD, and the adder then needed over 100 ns to
-recover with its 10 uA.
+The first loop bench kept the logic out of reset from t = 0, because a reset asserted
+power-down for two clock edges, which pulled the adder's bias line to VDD, and the adder then
+needed over 100 ns to recover with its 10 uA. RST_N now resets the logic alone: the analog
+power-down line follows PD through its own synchronizer, which RST_N clears, so the loop bench
+starts through the logic's reset and its eight held periods with the analog blocks biased.
 
 Adder bias with a state of no current
 -------------------------------------
@@ -133,3 +135,39 @@ A single finger much wider than 10 um gives wrong currents in the kit's PSP mode
 PMOS of W = 80 um and L = 0.5 um with one finger carried 58 uA where the same device with
 ng = 8 carried 709 uA, eight times the 88.6 uA of a 10 um finger. No finger in the
 modulator is wider than 10 um.
+
+Start and overload of the loop
+------------------------------
+
+Started from its slot-0 operating point, the first cut's loop read its first codes while the
+adder's and the shared OTA's output common modes were still 0.3 V off, and at ss_cold and
+ss_hot both integrators ran to the rails and stayed there to the end of the record. An ideal
+loop comes back once the cause ends, but the transistors do not: with the shared OTA's
+summing nodes outside the input pair's range, the DAC charge no longer reaches integrator 1.
+The logic now holds both integrators in reset for the first 8 periods after RST_N or PD is
+released, and resets them for one period after 8 end codes (0 or 15) in a row, with OVL high
+in that period. An integrator is reset outside its own phase, while its bottom plates sit at
+vcmi: integrator 1 in slots 0 and 1, integrator 2 in slots 9 to 15. Transmission gates tie
+its output plates to vcm, so both Ci carry vcm - vcmi and the differential state is zero.
+
+The run length of 8 comes from the ideal loop (``python3 -m gopshare.overload``). Over tones
+from DC to 1 MHz at three phases and 4096 periods, the longest run of end codes is 0 at
+-3 dBFS, 1 at -2 dBFS, 2 at -1 dBFS, 4 at -0.5 dBFS and unbounded at 0 dBFS (a DC input at
+full scale holds code 15). The maximum stable amplitude is therefore set at -1 dBFS, where 8
+is four times the longest run, and the detector still fires within 8 periods of an input
+above it. tests/test_overload.py holds both facts and checks that rtl/intreset.sv uses the
+same count.
+
+Loop bench cost and progress
+----------------------------
+
+CLK feeds only the logic, so the loop bench makes it with a digital oscillator (d_osc) in the
+event domain instead of an analog pulse and a bridge. With 500 MOSFETs, a 9-period run took
+327 CPU-seconds at tt (44,915 Newton iterations, 2.50 million MOSFET evaluations a period),
+so 136 periods take about 82 CPU-minutes. The bench prints its MOSFET count, iterations,
+time points and CPU time, and the row loop_evaluations holds the evaluations a period at
+2.8 million.
+
+ngspice prints no progress in batch mode, and with the loop deck it printed none outside it
+either. The co-simulation wrapper, which is built for simulation only, prints a line every
+eighth period; the bench passes these on, and ``make sim`` shows them as they come.

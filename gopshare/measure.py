@@ -114,3 +114,43 @@ def sample(t, v, times):
     if times.size and (times.min() < t[0] or times.max() > t[-1]):
         raise ValueError("sample time outside the record")
     return np.interp(times, t, np.asarray(v, dtype=float))
+
+
+def per_period(starts, times, values, period):
+    """The value whose time falls in each period [start, start + period); a gap fails."""
+    starts = np.asarray(starts, dtype=float)
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape:
+        raise ValueError("times and values differ in length")
+    out = np.empty(starts.size)
+    for n, t0 in enumerate(starts):
+        inside = np.nonzero((times >= t0) & (times < t0 + period))[0]
+        if inside.size != 1:
+            raise ValueError(f"period {n} holds {inside.size} values")
+        out[n] = values[inside[0]]
+    return out
+
+
+def recovery_periods(codes, x1, first, x1_limit):
+    """Periods from index first until the loop stays in range to the end of the record.
+
+    In range means a code other than 0 and 15 and |x1| at most x1_limit. Returns None when
+    the loop is still out of range in the last period.
+    """
+    codes = np.asarray(codes)
+    x1 = np.asarray(x1, dtype=float)
+    if codes.shape != x1.shape or codes.ndim != 1:
+        raise ValueError("codes and x1 differ in shape")
+    if not 0 <= first < codes.size:
+        raise ValueError("first period outside the record")
+    if not np.all(np.isfinite(x1)):
+        raise ValueError("x1 holds a non-number")
+    bad = (codes == 0) | (codes == LEVELS - 1) | (np.abs(x1) > x1_limit)
+    out = np.nonzero(bad[first:])[0]
+    if out.size == 0:
+        return 0
+    last = int(out[-1])
+    if first + last == codes.size - 1:
+        return None
+    return last + 1

@@ -169,3 +169,28 @@ def test_ser_bench_record_catches_a_slip():
     print(f"bench record: {exact:.2f} dB, one-slot skew {skewed:.2f} dB, one-period slip {slipped:.2f} dB")
     assert 56.5 < exact < 58.5
     assert slipped < 50
+
+
+def test_recovery_counts_to_the_last_bad_period():
+    codes = [7, 15, 15, 0, 8, 6, 7, 9]
+    x1 = [0.0, 0.5, 0.4, 0.3, 0.2, 0.05, 0.0, 0.01]
+    assert measure.recovery_periods(codes, x1, 1, 0.133) == 4
+    assert measure.recovery_periods(codes, x1, 5, 0.133) == 0
+
+
+def test_recovery_none_when_still_out():
+    assert measure.recovery_periods([7, 15, 15], [0.0, 0.5, 0.5], 1, 0.133) is None
+
+
+def test_recovery_garbled_fails():
+    with pytest.raises(ValueError):
+        measure.recovery_periods([7, 8], [0.0], 0, 0.133)
+    with pytest.raises(ValueError):
+        measure.recovery_periods([7, 8], [0.0, float("nan")], 0, 0.133)
+
+
+def test_per_period_pairs_and_fails_on_gaps():
+    starts = [0.0, 25.0, 50.0]
+    assert list(measure.per_period(starts, [20.0, 45.0, 70.0], [1.0, 2.0, 3.0], 25.0)) == [1.0, 2.0, 3.0]
+    with pytest.raises(ValueError):
+        measure.per_period(starts, [20.0, 70.0], [1.0, 3.0], 25.0)
