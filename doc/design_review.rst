@@ -126,3 +126,120 @@ Second review
      - X2 is valid while PH_I2 is high; PH_I2 is a pin, and the next stage tracks during PH_I2
        and samples before the pin switch opens
      - loop bench loads X2 with a switched 0.25 pF capacitor driven from PH_I2
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed once it ran at tt, with one diagnostic loop at ss_cold, 48-period
+loops at ss_cold and ss_hot with internal nodes saved, the settle bench at ss_cold with the
+DAC plates saved, and a fresh clone used as a new user would.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The DAC's n-side plates were inverters between VREFN and VREFP, so at ss_cold a plate
+       was still moving when integrator 1's bottom plate opened, and 40 to 50 % of each DAC
+       reset step was trapped on the summing node
+     - high
+     - Every plate switch has a VDD-level gate line; every plate is at rest before the bottom
+       plate opens
+     - DAC-clear case of the settle bench (row dac_clear, 5 mV); loop_corners
+   * - L2
+     - No way back from overload; from the slot-0 operating point both integrators ran to the
+       rails at ss_cold and ss_hot and stayed there
+     - high
+     - Reset switches tie each integrator's output plates to vcm outside its phase; both are
+       held in reset for 8 periods after RST_N or PD is released; an overload detector resets
+       them for one period after 8 end codes in a row, with OVL as a pin
+     - tests/cases/tb_logic.sv (hold and overload cases against a reference);
+       tests/cases/logic_cosim.sp; tests/test_overload.py (run length from the ideal loop); loop
+       bench started through the logic's reset; make overload on transistors (design notes)
+   * - L3
+     - Four SAR decisions took 5.83 ns of 6.25 ns at ss_cold, and the comparator could start
+       before the CDAC had sampled
+     - high
+     - PH_ADD in slots 2 and 3, the SAR in slots 4 to 8 (7.8 ns); the first comparator clock
+       made from the CDAC's delayed sampling edge
+     - sar bench through the loop's driver chain (rows sar_window, sar_codes); row cut_short
+       at every corner
+   * - L4
+     - Mid-rail switches barely conducted at 1.08 V and -40 C, and integrator 1 settled to
+       0.44 % with a 1.8 ns tail
+     - high
+     - Transmission gates sized for ss_cold, or NMOS switches on a shared bootstrapped line
+     - settle bench (rows settle_int1, settle_int2); soa bench (row soa)
+   * - L5
+     - Magic extracts every finger as a MOSFET, so a core drawn finger for finger would take
+       the loop to about 820 MOSFETs
+     - high
+     - Fewest fingers that matching allows; the loop's evaluations a period held by a row
+     - loop bench counts (row loop_evaluations); the core is not drawn yet (pending)
+   * - L6
+     - VDS - VDSAT was negative at ff_hot and ss_hot in both OTAs
+     - medium
+     - Folding node raised, cascode replica drop widened, adder cascodes from a replica
+     - headroom deck (make headroom, table in the design notes); ota_gain
+   * - L7
+     - In power-down the CMFB parked cmc at vcm, and VCM fed ground through the OTA's sinks
+     - medium
+     - cmc and the cascode gates parked at VSSA; pd_current_ua counts every pin
+     - pd bench at ff_hot (row pd_current)
+   * - L8
+     - The output common modes settled 15 mV (shared OTA) and 57 to 100 mV (adder) below vcm
+     - medium
+     - Replica bias within 5 mV of the needed sink gate voltage; adder common-mode loop with a
+       DC path from any start
+     - wakeup and startup benches at every corner; ota_cm_mv and adder_cm_mv figures
+   * - L9
+     - wakeup and startup took 124 and 25 CPU-minutes, make sim printed nothing for an hour,
+       and make test failed on a fresh machine
+     - medium
+     - Phase lines driven at the logic's timing; progress lines from the co-simulation;
+       requirements.txt installed by the make targets
+     - wakeup and startup in CI at every corner; make sim; .ci/run on a clean clone with an
+       empty HOME
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Bootstrapped switches exceeded the kit's 1.6 V terminal limit (2.12 V at ff_hot with
+       the input at 1.5 times full scale)
+     - high
+     - Bootstrap PMOS gated from the capacitor's bottom plate; boost limited
+     - soa bench at every corner (row soa)
+   * - M2
+     - No run length separates a full-scale input from a latched loop
+     - high
+     - Maximum stable amplitude of -1 dBFS, run length 8 set on the ideal loop, OVL marks
+       inputs above it
+     - tests/test_overload.py; tb_logic overload case; the model's overload case is not
+       built yet (pending)
+   * - M3
+     - With the revision's devices the loop would take about 91 CPU-minutes and CI 105 to 135
+     - high
+     - Row on MOSFET evaluations a period (2.8 million); event-domain clock; configurations
+       run side by side
+     - loop bench counts (row loop_evaluations); .ci/run stage times
+   * - M4
+     - Precharging the CMFB to its operating voltage in power-down needs the bias that
+       power-down turns off
+     - medium
+     - Capacitors precharged to vcm with cmc at VSSA; the wake-up counts the refreshes
+     - pd bench; wakeup bench

@@ -64,13 +64,17 @@ Rows not yet met stand in [signoff/pending](signoff/pending) with their best fig
 
 The project needs the machine's EDA tools (ngspice 45 with Verilator support, Verilator,
 Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`) and the sign-off command `signoff`.
+Both commands below install the Python packages of `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the logic and runs the whole modulator at tt through `signoff sim` (120 periods, about 67 CPU-minutes), printing ser_db, power and the cut-short count |
-| `make check` | Runs the unit tests, then `signoff run` on each configuration in `signoff/` |
-| `make wakeup`, `make startup` | Runs the wake-up or start-up bench at `CORNER` (default tt); too long for CI |
-| `make tables` | Regenerates the gm/ID, inverter delay and switch tables in `tables/` |
+| `make sim` | Builds the logic and runs the whole modulator at tt through `signoff sim` (8 held and 128 running periods, about 82 CPU-minutes), printing its progress every 8 periods and then ser_db, power and the cut-short count |
+| `make check` | Runs the unit tests, then `signoff run` on each configuration in `signoff/`, side by side |
+
+Other targets: `make overload` (the transistor overload case at tt and ss_cold), `make headroom`
+(the operating-point table of both OTAs), `make crossed BENCH=name` (one bench at the crossed
+corners of `crossed/gopshare_crossed.toml`) and `make tables` (the gm/ID, inverter delay and
+switch tables in `tables/`).
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -80,13 +84,14 @@ Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`) and the sign-off command `
 
 | Pin | Direction | Description |
 |---|---|---|
-| INP, INN | in | Differential input, 1 V peak-to-peak differential full scale around VCM |
+| INP, INN | in | Differential input around VCM: full scale 1 V peak-to-peak differential, maximum stable amplitude -1 dBFS |
 | X2P, X2N | out | Second-integrator output, driven in PH_I2 (slots 1 to 7); the next stage tracks it during PH_I2 and samples before slot 8, with 0.25 pF per side |
 | PH_I2 | out | Phase of the X2 pins, for the next stage |
+| OVL | out | High for each period in which the overload detector resets both integrators (after 8 end codes in a row) |
 | VREFP, VREFN, VCM | in | References 0.95 V, 0.25 V and 0.6 V |
 | IBIAS | in | 10 uA sunk by the macro; no current in power-down |
 | CLK | in | 640 MHz master clock, 16 slots per conversion |
-| RST_N, PD | in | Logic reset (active low) and power-down (active high, acts at once, released on CLK) |
+| RST_N, PD | in | Logic reset (active low) and power-down (active high, acts at once, released on CLK); both integrators are held in reset for 8 periods after either is released, and RST_N alone leaves the analog blocks biased |
 | CODE[3:0] | out | Quantizer code, equal to the number of DAC units applied, valid from slot 10 |
 | VDDA, VSSA | supply | Analog blocks, comparator and switch drivers |
 | VDDD, VSSD | supply | Logic |
