@@ -36,7 +36,7 @@ DECK = """gopshare loop
 .include {root}/cells/modulator.spice
 
 * logic in d_cosim; pin order as in rtl/cosim_wrap.sv
-aindig [rst_n pd cmp_p cmp_n cmp_rdy] [drst_n dpd dcmp_p dcmp_n dcmp_rdy] to_digital
+aindig [clk rst_n pd cmp_p cmp_n cmp_rdy] [dclk drst_n dpd dcmp_p dcmp_n dcmp_rdy] to_digital
 alogic [dclk drst_n dpd dcmp_p dcmp_n dcmp_rdy]
 + [drst dtrk di2 dadd dca2 di1 dcmpclk dup2 dup1 dup0 ddn2 ddn1 ddn0 ddaco
 + ddac14 ddac13 ddac12 ddac11 ddac10 ddac9 ddac8 ddac7 ddac6 ddac5 ddac4 ddac3 ddac2 ddac1 ddac0
@@ -73,12 +73,10 @@ rcm vcm_s vcm 10
 ibias 0 ibias 10u
 ribias 0 ibias 10meg
 
-* CLK feeds only the logic, so it is made in the event domain: an analog pulse and its
-* bridge cost about 8% more CPU time for the same edges (design notes)
-vcntl cntl 0 0
-aclk cntl dclk clock
-.model clock d_osc cntl_array=[-1 1] freq_array=[{clk_hz} {clk_hz}] duty_cycle=0.5 init_phase=180
-+ rise_delay=1p fall_delay=1p
+* clock with real edges through its source resistance; an event-domain oscillator lost
+* a slot once in 58 periods (design notes)
+vclk clk_s 0 pulse(0 {{vddd}} {clk_delay} 50p 50p {clk_high} {slot})
+rclk clk_s clk 50
 
 * logic reset released at the start; the integrators stay in reset for the first periods
 vrst rst_n 0 pwl(0 0 {reset_end} 0 {reset_rise} {{vddd}})
@@ -242,7 +240,8 @@ def write_deck(path, header, netlist, periods, raw, vddd, ic, overload=False):
     tstop = RESET_END + 4 * SLOT + periods * PERIOD
     text = DECK.format(source=input_source(overload),
         header=header, netlist=netlist, root=ROOT, cosim=COSIM, vddd_v=vddd, vddd_half=vddd / 2,
-        clk_hz=f"{1 / SLOT:.6e}", reset_end=f"{RESET_END:.3e}", reset_rise=f"{RESET_END + 50e-12:.4e}",
+        clk_delay=f"{RESET_END + 0.5 * SLOT:.6e}", clk_high=f"{SLOT / 2 - 50e-12:.6e}",
+        slot=f"{SLOT:.6e}", reset_end=f"{RESET_END:.3e}", reset_rise=f"{RESET_END + 50e-12:.4e}",
         tstop=f"{tstop:.6e}", t_power=f"{RESET_END + 4 * SLOT + HELD * PERIOD:.6e}", raw=raw, ic=ic)
     with open(path, "w") as f:
         f.write(text)

@@ -161,10 +161,15 @@ same count.
 Loop bench cost and progress
 ----------------------------
 
-CLK feeds only the logic, so the loop bench makes it with a digital oscillator (d_osc) in the
-event domain instead of an analog pulse and a bridge. With 500 MOSFETs, a 9-period run took
-327 CPU-seconds at tt (44,915 Newton iterations, 2.50 million MOSFET evaluations a period),
-so 136 periods take about 82 CPU-minutes. The bench prints its MOSFET count, iterations,
+CLK feeds only the logic, so the loop bench first made it with a digital oscillator (d_osc)
+in the event domain instead of an analog pulse and a bridge. With 500 MOSFETs, a 9-period run
+took 327 CPU-seconds at tt (44,915 Newton iterations, 2.50 million MOSFET evaluations a
+period), so 136 periods take about 82 CPU-minutes. In a 58-period overload run at tt, though,
+one period came out 23.44 ns long instead of 25 ns: the logic counted one clock edge twice or
+lost one, while d_cosim kept reporting that ngspice's time stepped back behind its own after
+rejected time points. The periods no longer lined up with the bench's pairing, and the
+analysis stopped. The clock is an analog pulse through 50 ohm and a bridge again, as in every
+earlier run, and the 8 % it would have saved is not taken. The bench prints its MOSFET count, iterations,
 time points and CPU time, and the row loop_evaluations holds the evaluations a period at
 2.8 million.
 
