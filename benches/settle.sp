@@ -10,10 +10,12 @@ gopshare integrator settling
 .include ../cells/int2.spice
 .include ../cells/dac15.spice
 .include ../cells/drivers.spice
+.include ../cells/bootswitch.spice
 
 .param slot=1.5625n t0=3n delta=0.0667
 .param ti2_on=t0 ti2_w='7*slot' trst='t0+7*slot' ti1_on='t0+8*slot' ti1_w='7*slot'
 .param x1_0=0 x2_0=0 u0=0 vcmi0=0.3 cmc0=0.45
+.param dac_w=1u trk_on=0 ttrk=1u
 .param lv0=0 lv1=0 lv2=0 lv3=0 lv4=0 lv5=0 lv6=0 lv7=0 lv8=0 lv9=0 lv10=0 lv11=0 lv12=0 lv13=0 lv14=0
 
 * supplies, references and bias through their source impedances
@@ -36,25 +38,26 @@ ribias 0 ibias 10meg
 vrst l_rst 0 pwl(0 {vdd} {t0} {vdd} {t0+50p} 0 {trst} 0 {trst+50p} {vdd} {trst+slot} {vdd} {trst+slot+50p} 0)
 vi1 l_i1 0 pulse(0 {vdd} {ti1_on} 50p 50p {ti1_w-50p} 1u)
 vi2 l_i2 0 pulse(0 {vdd} {ti2_on} 50p 50p {ti2_w-50p} 1u)
-vdaco l_daco 0 pulse(0 {vdd} {ti1_on} 50p 50p 1u 2u)
-vdac0 l_dac0 0 pulse(0 {vdd*lv0} {ti1_on} 50p 50p 1u 2u)
-vdac1 l_dac1 0 pulse(0 {vdd*lv1} {ti1_on} 50p 50p 1u 2u)
-vdac2 l_dac2 0 pulse(0 {vdd*lv2} {ti1_on} 50p 50p 1u 2u)
-vdac3 l_dac3 0 pulse(0 {vdd*lv3} {ti1_on} 50p 50p 1u 2u)
-vdac4 l_dac4 0 pulse(0 {vdd*lv4} {ti1_on} 50p 50p 1u 2u)
-vdac5 l_dac5 0 pulse(0 {vdd*lv5} {ti1_on} 50p 50p 1u 2u)
-vdac6 l_dac6 0 pulse(0 {vdd*lv6} {ti1_on} 50p 50p 1u 2u)
-vdac7 l_dac7 0 pulse(0 {vdd*lv7} {ti1_on} 50p 50p 1u 2u)
-vdac8 l_dac8 0 pulse(0 {vdd*lv8} {ti1_on} 50p 50p 1u 2u)
-vdac9 l_dac9 0 pulse(0 {vdd*lv9} {ti1_on} 50p 50p 1u 2u)
-vdac10 l_dac10 0 pulse(0 {vdd*lv10} {ti1_on} 50p 50p 1u 2u)
-vdac11 l_dac11 0 pulse(0 {vdd*lv11} {ti1_on} 50p 50p 1u 2u)
-vdac12 l_dac12 0 pulse(0 {vdd*lv12} {ti1_on} 50p 50p 1u 2u)
-vdac13 l_dac13 0 pulse(0 {vdd*lv13} {ti1_on} 50p 50p 1u 2u)
-vdac14 l_dac14 0 pulse(0 {vdd*lv14} {ti1_on} 50p 50p 1u 2u)
+vdaco l_daco 0 pulse(0 {vdd} {ti1_on} 50p 50p {dac_w-50p} 2u)
+vdac0 l_dac0 0 pulse(0 {vdd*lv0} {ti1_on} 50p 50p {dac_w-50p} 2u)
+vdac1 l_dac1 0 pulse(0 {vdd*lv1} {ti1_on} 50p 50p {dac_w-50p} 2u)
+vdac2 l_dac2 0 pulse(0 {vdd*lv2} {ti1_on} 50p 50p {dac_w-50p} 2u)
+vdac3 l_dac3 0 pulse(0 {vdd*lv3} {ti1_on} 50p 50p {dac_w-50p} 2u)
+vdac4 l_dac4 0 pulse(0 {vdd*lv4} {ti1_on} 50p 50p {dac_w-50p} 2u)
+vdac5 l_dac5 0 pulse(0 {vdd*lv5} {ti1_on} 50p 50p {dac_w-50p} 2u)
+vdac6 l_dac6 0 pulse(0 {vdd*lv6} {ti1_on} 50p 50p {dac_w-50p} 2u)
+vdac7 l_dac7 0 pulse(0 {vdd*lv7} {ti1_on} 50p 50p {dac_w-50p} 2u)
+vdac8 l_dac8 0 pulse(0 {vdd*lv8} {ti1_on} 50p 50p {dac_w-50p} 2u)
+vdac9 l_dac9 0 pulse(0 {vdd*lv9} {ti1_on} 50p 50p {dac_w-50p} 2u)
+vdac10 l_dac10 0 pulse(0 {vdd*lv10} {ti1_on} 50p 50p {dac_w-50p} 2u)
+vdac11 l_dac11 0 pulse(0 {vdd*lv11} {ti1_on} 50p 50p {dac_w-50p} 2u)
+vdac12 l_dac12 0 pulse(0 {vdd*lv12} {ti1_on} 50p 50p {dac_w-50p} 2u)
+vdac13 l_dac13 0 pulse(0 {vdd*lv13} {ti1_on} 50p 50p {dac_w-50p} 2u)
+vdac14 l_dac14 0 pulse(0 {vdd*lv14} {ti1_on} 50p 50p {dac_w-50p} 2u)
+vtrk l_trk 0 pulse(0 {vdd*trk_on} {ttrk} 50p 50p {2*slot-50p} 1u)
 vlow l_low 0 0
 
-xdrv l_rst l_low l_i2 l_low l_low l_i1 l_low l_low l_low l_low l_low l_low l_low l_daco l_low
+xdrv l_rst l_trk l_i2 l_low l_low l_i1 l_low l_low l_low l_low l_low l_low l_low l_daco l_low
 + l_dac0 l_dac1 l_dac2 l_dac3 l_dac4 l_dac5 l_dac6 l_dac7 l_dac8 l_dac9 l_dac10 l_dac11 l_dac12 l_dac13 l_dac14
 + ph_rst ph_rstb ph_trk ph_trkb ph_trkd ph_trkdb ph_i2 ph_i2b ph_add ph_addb ph_addd ph_adddb
 + ph_ca2 ph_ca2b ph_i1 ph_i1b ph_i1d ph_i1db cmp_clk up2 up1 up0 up2b up1b up0b dn2 dn1 dn0 dn2b dn1b dn0b
@@ -62,6 +65,13 @@ xdrv l_rst l_low l_i2 l_low l_low l_i1 l_low l_low l_low l_low l_low l_low l_low
 
 xbias ibias pd pdb vcmi iadd vbp vbpc vbnc vbcm vdda 0 biasgen
 radd vdda iadd 20k
+
+* input at zero differential through the input switches, closed only in the DAC-clear case
+vin vin_s 0 0.6
+rinp vin_s inp 50
+rinn vin_s inn 50
+xbsp inp up ph_trkdb vdda 0 bootswitch
+xbsn inn un ph_trkdb vdda 0 bootswitch
 xint1 up un s1p s1n x1p x1n vcm vcmi ph_trk ph_i1 ph_i1b 0 vdda vdda 0 int1
 xdac s1p s1n db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14
 + dob vrefp vrefn vdda 0 dac15
@@ -165,6 +175,35 @@ foreach case 1 2
     wrdata int2_{$case}_{$scale} v(x2p)-v(x2n) v(ph_i2)
   end
 end
+
+* DAC clear: code 15 through ph_i1 (slots 9-15), cleared at the start of slot 1, bottom
+* plates opened at the end of slot 1; what is left on s1 at the end of slot 8 was trapped
+echo DAC-clear case
+alterparam x1_0=0.25
+alterparam x2_0=0
+alterparam u0=0
+alterparam lv7=1
+alterparam lv8=1
+alterparam lv9=1
+alterparam lv10=1
+alterparam lv11=1
+alterparam lv12=1
+alterparam lv13=1
+alterparam lv14=1
+alterparam ti1_on=3n
+alterparam ti1_w=10.9375n
+alterparam trst=13.9375n
+alterparam ti2_on=15.5n
+alterparam ti2_w=10.9375n
+alterparam ttrk=13.9375n
+alterparam trk_on=1
+alterparam dac_w=12.5n
+reset
+tran 10p 29n 0 200p
+let s1d = v(s1n) - v(s1p)
+meas tran s1_end find s1d at=28n
+let dac_clear_mv = 1e3 * abs(s1_end)
+print dac_clear_mv
 echo settle runs done
 .endc
 .end

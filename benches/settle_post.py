@@ -23,9 +23,9 @@ def load(path):
 
 
 def phase_edges(t, line):
-    level = 0.5 * (line.min() + line.max())
-    rise = measure.crossings(t, line, level, rising=True)
-    fall = measure.crossings(t, line, level, rising=False)
+    low, high = line.min(), line.max()
+    rise = measure.crossings(t, line, 0.5 * (low + high), rising=True)
+    fall = measure.crossings(t, line, low + 0.9 * (high - low), rising=False)
     if rise.size == 0 or fall.size == 0:
         raise ValueError("settle: phase line never switched")
     start = rise[-1]
@@ -40,13 +40,24 @@ def case_error(workdir, name):
     t_long, v_long, line_long = load(os.path.join(workdir, f"{name}_10"))
     start, end = phase_edges(t_short, line_short)
     _, end_long = phase_edges(t_long, line_long)
+
+    # The end of the phase is where its line starts to fall (90 % of its swing). Half-way
+    # down the edge the opening switches already move the output by millivolts within
+    # tens of picoseconds, so a sample there compares two runs' time steps, not settling.
     reference = float(measure.sample(t_long, v_long, [end_long])[0])
-    # the step is counted from the integrator's state a whole slot before the phase, because the
-    # DAC and phase edges move the floating integrator nodes before the OTA is connected
+
+    # count the step from a whole slot before the phase, because the DAC and phase
+    # edges move the floating integrator nodes before the OTA is connected
     before_time = start - SLOT
     error = measure.settling_error_pct(t_short, v_short, before_time, end, None, v_ref=reference)
     before = float(measure.sample(t_short, v_short, [before_time])[0])
-    print(f"{name}: {before * 1e3:.2f} mV -> {reference * 1e3:.2f} mV, error {error:.4f} %")
+
+    # report the held value a slot after the edge as well, for the design notes
+    held_short = float(measure.sample(t_short, v_short, [end + SLOT])[0])
+    held_long = float(measure.sample(t_long, v_long, [end_long + SLOT])[0])
+    held = 100 * abs(held_short - held_long) / abs(reference - before)
+    print(f"{name}: {before * 1e3:.2f} mV -> {reference * 1e3:.2f} mV, error {error:.4f} %, "
+          f"held {held_short * 1e3:.2f} mV, {held:.4f} % from the long run's")
     return error
 
 

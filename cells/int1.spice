@@ -12,13 +12,23 @@ xmbp s1p ph_trk vcmi vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u
 xmbn s1n ph_trk vcmi vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
 
 * input plates to vcm during ph_i1
-* At 0.6 V and ss_cold the switch table gives 61 kohm um for the PMOS and 540 kohm um
-* for the NMOS, so the PMOS carries it: 40 um is 1.5 kohm, tau 0.8 ns on 0.5 pF, which
-* is 14 time constants of the 10.9 ns phase. The NMOS helps at tt and ff_hot.
-xmvpn up ph_i1 vcm vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
-xmvpp up ph_i1b vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4 as=6p ad=6p ps=48u pd=48u
-xmvnn un ph_i1 vcm vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
-xmvnp un ph_i1b vcm vdda sg13_lv_pmos w=40u l=0.13u ng=4 as=6p ad=6p ps=48u pd=48u
+* NMOS on a bootstrapped line, gv, lifted by vcm while ph_i1 is high. A transmission
+* gate is 61 kohm um at 0.6 V and ss_cold (switch table), and with 40 um of PMOS its
+* 1.5 ns tail set integrator 1's settling there. The boosted NMOS is about 5 kohm um.
+xmvp up gv vcm vssa sg13_lv_nmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd=26u
+xmvn un gv vcm vssa sg13_lv_nmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd=26u
+
+* The line settles at about 0.8 (vdda + vcm), set by the share of cgt with the line's
+* load, to stay under the kit's 1.6 V terminal limit at ff_hot.
+* bootstrap for gv
+xch ht hb cap_cmim w=12.5u l=12.5u
+xmh1 hb ph_i1b vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmh2 ht gv vdda ht sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmh3 hd ph_i1b vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmh4 gv vdda hd vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmh5 gv ph_i1b ht ht sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmh6 hb gv vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xwh gv vssa cparasitic c=5f
 
 * reset: output plates to vcm in slots 0-1 of a reset period, while the bottom plates
 * sit at vcmi, so both Ci1 hold vcm - vcmi. A switch across Ci1 would fight the CMFB.
