@@ -19,38 +19,22 @@ xsrp inp ph_rst vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4
 xsrn inn ph_rst vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsrd inp ph_rst inn vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* output switches
-* NMOS on bootstrapped lines lifted by vcm, g1 in ph_i1 and g2 in ph_i2. Transmission
-* gates at 0.6 V are 61 kohm um at ss_cold, and the 72 to 96 um of PMOS that they needed
-* there loaded the outputs and dumped a signal-dependent charge on x2 when they opened
-* (11 mV for a 34 mV state at tt). The boosted NMOS is about 5 kohm um at ss_cold.
-xso1p outp g1 x1p vssa sg13_lv_nmos w=16u l=0.13u ng=2 as=2.4p ad=2.4p ps=20.6u pd=20.6u
-xso1n outn g1 x1n vssa sg13_lv_nmos w=16u l=0.13u ng=2 as=2.4p ad=2.4p ps=20.6u pd=20.6u
-xso2p outp g2 x2p vssa sg13_lv_nmos w=16u l=0.13u ng=2 as=2.4p ad=2.4p ps=20.6u pd=20.6u
-xso2n outn g2 x2n vssa sg13_lv_nmos w=16u l=0.13u ng=2 as=2.4p ad=2.4p ps=20.6u pd=20.6u
-
-* Each line settles at about 0.8 (vdda + vcm), set by the share of its capacitor with
-* the line's load, to stay under the kit's 1.6 V terminal limit at ff_hot.
-* bootstrap for g1
-xca at ab cap_cmim w=11.5u l=11.5u
-xma1 ab ph_i1b vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xma2 at g1 vdda at sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xma3 ad ph_i1b vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xma4 g1 vdda ad vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xma5 g1 ph_i1b at at sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xma6 ab g1 vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xwa g1 vssa cparasitic c=5f
-
-* bootstrap for g2
-xcb bt bb cap_cmim w=11.5u l=11.5u
-xmb1 bb ph_i2b vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmb2 bt g2 vdda bt sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmb3 bd ph_i2b vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmb4 g2 vdda bd vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmb5 g2 ph_i2b bt bt sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmb6 bb g2 vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xwb g2 vssa cparasitic c=5f
-
+* output switches, transmission gates
+* Kept as transmission gates. On bootstrapped NMOS lines integrator 1 settled worse at
+* ss_cold (0.29 % against 0.14 %), and such a line has no boosted level at a DC operating
+* point, so the stability bench would see the switches nearly off.
+* Wide because at ss_cold both halves have under 0.1 V of overdrive at 0.6 V,
+* and their resistance is inside the loop: 3x narrower gates cost 20 degrees
+* of phase margin there. Integrator 2 has the higher loop bandwidth, so its
+* gates are wider still.
+xso1pn outp ph_i1 x1p vssa sg13_lv_nmos w=36u l=0.13u ng=6 as=10.8p ad=10.8p ps=72.6u pd=72.6u
+xso1pp outp ph_i1b x1p vdda sg13_lv_pmos w=72u l=0.13u ng=12 as=21.6p ad=21.6p ps=144.6u pd=144.6u
+xso1nn outn ph_i1 x1n vssa sg13_lv_nmos w=36u l=0.13u ng=6 as=10.8p ad=10.8p ps=72.6u pd=72.6u
+xso1np outn ph_i1b x1n vdda sg13_lv_pmos w=72u l=0.13u ng=12 as=21.6p ad=21.6p ps=144.6u pd=144.6u
+xso2pn outp ph_i2 x2p vssa sg13_lv_nmos w=48u l=0.13u ng=8 as=14.4p ad=14.4p ps=96.6u pd=96.6u
+xso2pp outp ph_i2b x2p vdda sg13_lv_pmos w=96u l=0.13u ng=16 as=28.8p ad=28.8p ps=192.6u pd=192.6u
+xso2nn outn ph_i2 x2n vssa sg13_lv_nmos w=48u l=0.13u ng=8 as=14.4p ad=14.4p ps=96.6u pd=96.6u
+xso2np outn ph_i2b x2n vdda sg13_lv_pmos w=96u l=0.13u ng=16 as=28.8p ad=28.8p ps=192.6u pd=192.6u
 
 * wire loads
 xw1 inp vssa cparasitic c=10f

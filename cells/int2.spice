@@ -11,10 +11,9 @@ xcin s2n x2n cap_cmim w=11.5u l=11.5u
 xmbp s2p ph_i1e vcmi vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmbn s2n ph_i1e vcmi vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* The transmission gates below sit at 0.6 V +- 0.1 V. The switch table gives 61 kohm um
-* for the PMOS at ss_cold, so each has a 20 um PMOS: 3 kohm, 0.6 ns on 0.2 pF.
-
 * cs2 tracks x1 during ph_i1, released on the delayed edge
+* A transmission gate, because it meets its time constant at ss_cold: the switch table
+* gives 61 kohm um for the PMOS at 0.6 V, so 20 um is 3 kohm, 0.6 ns on 0.2 pF.
 xmtpn c2p ph_i1d x1p vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmtpp c2p ph_i1db x1p vdda sg13_lv_pmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd=26u
 xmtnn c2n ph_i1d x1n vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
@@ -31,13 +30,13 @@ xmxn x2on gw x2n vssa sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6
 * The line settles at about 0.8 (vdda + vcm), set by the share of cgt with the line's
 * load, to stay under the kit's 1.6 V terminal limit at ff_hot.
 * bootstrap for gw
-xcw wt wb cap_cmim w=11.5u l=11.5u
-xmw1 wb ph_i2b vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmw2 wt gw vdda wt sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmw3 wd ph_i2b vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmw4 gw vdda wd vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmw5 gw ph_i2b wt wt sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmw6 wb gw vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xcw gwt gwb cap_cmim w=11.5u l=11.5u
+xmw1 gwb ph_i2b vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmw2 gwt gw vdda gwt sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmw3 gwd ph_i2b vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmw4 gw vdda gwd vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmw5 gw ph_i2b gwt gwt sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmw6 gwb gw vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xww gw vssa cparasitic c=5f
 
 * reset: output plates to vcm during ph_i1 of a reset period, while the bottom plates
