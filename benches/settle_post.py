@@ -52,7 +52,7 @@ def case_error(workdir, name):
     error = measure.settling_error_pct(t_short, v_short, before_time, end, None, v_ref=reference)
     before = float(measure.sample(t_short, v_short, [before_time])[0])
 
-    # report the held value a slot after the edge as well, for the design notes
+    # print the held value a slot after the edge too, which carries the opening switches' charge
     held_short = float(measure.sample(t_short, v_short, [end + SLOT])[0])
     held_long = float(measure.sample(t_long, v_long, [end_long + SLOT])[0])
     held = 100 * abs(held_short - held_long) / abs(reference - before)
