@@ -20,6 +20,9 @@ xsrn inn ph_rst vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4
 xsrd inp ph_rst inn vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * output switches, transmission gates
+* Kept as transmission gates. On bootstrapped NMOS lines integrator 1 settled worse at
+* ss_cold (0.29 % against 0.14 %), and such a line has no boosted level at a DC operating
+* point, so the stability bench would see the switches nearly off.
 * Wide because at ss_cold both halves have under 0.1 V of overdrive at 0.6 V,
 * and their resistance is inside the loop: 3x narrower gates cost 20 degrees
 * of phase margin there. Integrator 2 has the higher loop bandwidth, so its
