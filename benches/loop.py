@@ -321,9 +321,9 @@ def write_periods(path, start, codes, inputs, cs1, i1_end, x1, i2_end, x2):
         writer = csv.writer(f)
         writer.writerow(["period", "slot0_ns", "code", "u_v", "cs1_v", "x1_v", "x2_v"])
         for n, t0 in enumerate(start):
-            end = t0 + PERIOD
-            x1n = next((v for tt, v in zip(i1_end, x1) if t0 <= tt < end), math.nan)
-            x2n = next((v for tt, v in zip(i2_end, x2) if t0 <= tt < end), math.nan)
+            # PH_I2 ends with slot 7 and PH_I1 with slot 15, at the next period's start
+            x1n = next((v for tt, v in zip(i1_end, x1) if t0 + 8 * SLOT <= tt < t0 + 24 * SLOT), math.nan)
+            x2n = next((v for tt, v in zip(i2_end, x2) if t0 <= tt < t0 + 16 * SLOT), math.nan)
             writer.writerow([n, f"{t0 * 1e9:.4f}", int(codes[n]), f"{inputs[n]:.6e}",
                              f"{cs1[n]:.6e}", f"{x1n:.6e}", f"{x2n:.6e}"])
 
@@ -368,7 +368,8 @@ def main():
     start = edges - 2 * SLOT
     run = slice(HELD, periods)
     if overload:
-        x1_period = measure.per_period(start, i1_end, x1, PERIOD)
+        # integrator 1's phase ends with slot 15, at the start of the next period
+        x1_period = measure.per_period(start + 8 * SLOT, i1_end, x1, PERIOD)
         back = measure.recovery_periods(codes, x1_period, HELD + OVERLOAD_PERIODS, 2 * 2 * FULL_SCALE / 15)
         print("codes = " + " ".join(str(int(c)) for c in codes))
         print("x1_mv = " + " ".join(f"{v * 1e3:.0f}" for v in x1_period))
