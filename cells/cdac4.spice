@@ -1,6 +1,6 @@
 * SAR capacitor DAC, 4 bits
 
-.subckt cdac4 ap an topp topn ph_add ph_addb up2 up1 up0 dn2 dn1 dn0 up2b up1b up0b dn2b dn1b dn0b vrefp vrefn vcm vdda vssa
+.subckt cdac4 ap an topp topn ph_add ph_addb up2 up1 up0 dn2 dn1 dn0 up2b up1b up0b dn2b dn1b dn0b vrefp vrefn vcm smp vdda vssa
 
 * top-plate sampling switches
 * A transmission gate passes 0.6 V poorly at 1.08 V (36 kohm for 1/2 um at ss_cold), so both
@@ -9,13 +9,21 @@ xmsp ap gb topp vssa sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 xmsn an gb topn vssa sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 
 * bootstrap for gb
-XCB cbt cbb cap_cmim w=8u l=8u
+* The capacitor is only about twice the line's load, so gb stays under 1.6 V at ff_hot (the
+* kit's limit between any two terminals) and still gives 0.8 V of drive at ss_cold.
+XCB cbt cbb cap_cmim w=5.5u l=5.5u
 xmb1 cbb ph_addb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmb2 cbt gb vdda cbt sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmb3 gbd ph_addb vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; gb falls in about 50 ps, which sets the sampling edge
-xmb4 gb vdda gbd vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmb3 gbd ph_addb vssa vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; gb falls in about 50 ps, which sets the sampling edge
+xmb4 gb vdda gbd vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmb5 gb ph_addb cbt cbt sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmb6 cbb gb vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* sample taken
+* smp rises once gb is below half supply, by which time both switches are off. It enables the
+* comparator, so the first decision never starts before the sample.
+xmsm1 smp gb vdda vdda sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u ; 60 fF of foot gate in about 80 ps
+xmsm2 smp gb vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * group 2, p side
 XCP20 topp bp2 cap_cmim w=2u l=2u
@@ -95,4 +103,5 @@ xw6 bn1 vssa cparasitic c=2f
 xw7 bp0 vssa cparasitic c=1f
 xw8 bn0 vssa cparasitic c=1f
 xw9 gb vssa cparasitic c=5f
+xw10 smp vssa cparasitic c=3f
 .ends cdac4

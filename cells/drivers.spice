@@ -22,6 +22,14 @@ x1 in outb vdda vssa drvinv wn=0.5u wp=1u
 x2 outb out vdda vssa drvinv wn=1.5u wp=3u
 .ends drvmed
 
+* comparator clock, about 60 fF of gates
+* The logic's bridge drives the first stage, so it can be large. Both edges of this line lie on
+* the SAR's self-timed loop four times a conversion.
+.subckt drvclk in out outb vdda vssa
+x1 in outb vdda vssa drvinv wn=1u wp=2u
+x2 outb out vdda vssa drvinv wn=3u wp=6u
+.ends drvclk
+
 * heavy line, up to about 300 fF of gates on each polarity
 * Both outputs come from 4/8 um stages (inverter table: 145 ps into 200 fF at tt for
 * 2.4/4.8 um). A complement taken from the small first stage took 1.9 ns at ss_cold.
@@ -61,9 +69,7 @@ xi2 l_i2 ph_i2 ph_i2b vdda vssa drvbig
 xca2 l_ca2 ph_ca2 ph_ca2b vdda vssa drvmed
 
 * comparator clock and power-down
-* the comparator clock is on the SAR's self-timed loop: one 0.5/1 um stage and one 1.5/3 um
-* stage add about 40 ps at tt
-xclk l_cmpclk cmp_clk cmp_clkb vdda vssa drvmed
+xclk l_cmpclk cmp_clk cmp_clkb vdda vssa drvclk
 xpd l_pd pd pdb vdda vssa drvmed
 .ends drvphase
 

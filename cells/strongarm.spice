@@ -1,9 +1,14 @@
 * StrongARM comparator with held outputs and ready
 
-.subckt strongarm inp inn clk outp outn rdy vdda vssa
+.subckt strongarm inp inn clk en outp outn rdy vdda vssa
 
 * clocked tail and input pair
-xmtail tail clk vssa vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=3.6p ad=3.6p ps=24.6u pd=24.6u ; sized with the pair for the decision time at ss_cold (own transient)
+xmtail tail clk foot vssa sg13_lv_nmos w=12u l=0.13u ng=3 as=3.6p ad=3.6p ps=24.6u pd=24.6u ; sized with the pair for the decision time at ss_cold (own transient)
+
+* sampling gate
+* The logic raises clk as the capacitor DAC's sampling line starts to fall, so the foot stays
+* open until the DAC reports the sample taken (en). It stays on for the later decisions.
+xmen foot en vssa vssa sg13_lv_nmos w=24u l=0.13u ng=4 as=7.2p ad=7.2p ps=49.2u pd=49.2u ; twice the tail, costs little of the decision time
 xmin1 dip inp tail vssa sg13_lv_nmos w=20u l=0.3u ng=4 as=6p ad=6p ps=40.6u pd=40.6u ; WL = 6 um2, sigma dVT = 1.41*3.9 mV um/sqrt(6) = 2.3 mV (kit AVT)
 xmin2 din inn tail vssa sg13_lv_nmos w=20u l=0.3u ng=4 as=6p ad=6p ps=40.6u pd=40.6u ; matched half of the pair
 
@@ -27,22 +32,22 @@ xmed dip clk din vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * node buffers
 * Every later gate hangs on these, so xa and xb see the same load whatever the held state is.
-* The 2/0.6 um ratio puts their switching point near 0.35 V, below the 0.5 V at which xa and
+* The 4/1.2 um ratio puts their switching point near 0.35 V, below the 0.5 V at which xa and
 * xb hang together for a residue under 0.2 mV, so neither buffer fires before the latch has
 * resolved (own transient, tt and ss_cold).
-xmia1 ia xa vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xmia2 ia xa vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmib1 ib xb vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xmib2 ib xb vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmia1 ia xa vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=2.8u pd=2.8u
+xmia2 ia xa vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib1 ib xb vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=2.8u pd=2.8u
+xmib2 ib xb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * set/reset latch, NOR pair
 xmsa1 sa ib vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmsa2 q qb sa vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmsa3 q ib vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmsa3 q ib vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmsa4 q qb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmsb1 sb ia vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmsb2 qb q sb vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmsb3 qb ia vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmsb3 qb ia vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmsb4 qb q vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * output drivers

@@ -1,0 +1,146 @@
+* Terminal voltages of the bootstrapped devices
+
+.include ../cells/drivers.spice
+.include ../cells/bootswitch.spice
+.include ../cells/biasgen.spice
+.include ../cells/adder.spice
+.include ../cells/cdac4.spice
+
+.param slot=1.5625n
+.param period={16*slot}
+.param t0=0.2n
+.param peak=0.375
+.param step=20m
+
+* supplies, references and bias
+vdd vdda 0 {vdd}
+vss vssa 0 0
+vcms vcm_s 0 0.6
+rcm vcm_s vcm 20
+iib vdda ibias 10u
+vpd l_pd 0 0
+
+* input at 1.5 times full scale, 50 ohm per side
+* The input swaps sign once a period, so every switch holds one extreme while the other
+* comes in. A small step in the fourth tracking phase gives the tracking time constant.
+.param tstep={t0 + 4*period - 2*slot + 1n}
+vinp inp_s 0 pwl(0 {0.6+peak} {period-1n} {0.6+peak} {period} {0.6-peak} {2*period-1n} {0.6-peak}
++ {2*period} {0.6+peak} {3*period-1n} {0.6+peak} {3*period} {0.6-peak} {4*period-1n} {0.6-peak} {4*period} {0.6+peak})
+vstp inp_t inp_s pwl(0 0 {tstep} 0 {tstep+10p} {step})
+vinn inn_s 0 pwl(0 {0.6-peak} {period-1n} {0.6-peak} {period} {0.6+peak} {2*period-1n} {0.6+peak}
++ {2*period} {0.6-peak} {3*period-1n} {0.6-peak} {3*period} {0.6+peak} {4*period-1n} {0.6+peak} {4*period} {0.6-peak})
+rsp inp_t inp 50
+rsn inn_s inn 50
+
+* integrator states near their overload levels
+vx1p x1p 0 0.8
+vx1n x1n 0 0.4
+vx2p x2p 0 0.8
+vx2n x2n 0 0.4
+
+* phase lines at the logic's timing, slot 2 starting at t0
+vadd l_add 0 pulse({vdd} 0 {t0+2*slot+50p} 30p 30p {14*slot-30p} {period})
+vtrk l_trk 0 pulse(0 {vdd} {t0+14*slot+50p} 30p 30p {2*slot-30p} {period})
+vca2 l_ca2 0 pulse(0 {vdd} {t0+2*slot+50p} 30p 30p {4*slot-30p} {period})
+vi1 l_i1 0 pulse(0 {vdd} {t0+7*slot+50p} 30p 30p {7*slot-30p} {period})
+xph vssa l_trk vssa l_add l_ca2 l_i1 vssa l_pd
++ ph_rst ph_rstb ph_trk ph_trkb ph_trkd ph_trkdb ph_i2 ph_i2b ph_add ph_addb ph_addd ph_adddb
++ ph_ca2 ph_ca2b ph_i1 ph_i1b ph_i1d ph_i1db cmp_clk pd pdb vdda vssa drvphase
+
+* blocks under test with their loads
+xbias ibias pd pdb vcmi iadd vbp vbpc vbnc vbcm vdda vssa biasgen
+xbsp inp up ph_trkdb vdda vssa bootswitch
+xbsn inn un ph_trkdb vdda vssa bootswitch
+xcs1p up vcmi cap_cmim w=18.2u l=18.2u
+xcs1n un vcmi cap_cmim w=18.2u l=18.2u
+xadd up un x1p x1n x2p x2n ap an vcm vcmi iadd
++ ph_trkd ph_trkdb ph_ca2 ph_ca2b ph_i1 ph_i1b ph_add ph_addb ph_addd ph_adddb pd pdb vdda vssa adder
+xdac ap an topp topn ph_add ph_addb vssa vssa vssa vssa vssa vssa vdda vdda vdda vdda vdda vdda
++ vrefp vrefn vcm smp vdda vssa cdac4
+vrp vrefp 0 0.95
+vrn vrefn 0 0.25
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+tran 10p 102n
+
+* drain, gate, source and body of every device on a boosted node
+set devices = (
++ up xbsp.g inp xbsp.bot xbsp.bot ph_trkdb vssa vssa xbsp.top xbsp.g vdda xbsp.top
++ xbsp.gd ph_trkdb vssa vssa xbsp.g vdda xbsp.gd xbsp.bot xbsp.g xbsp.gp xbsp.top xbsp.top
++ xbsp.bot xbsp.g inp xbsp.bot xbsp.gp xbsp.bot ph_trkdb vdda xbsp.gp xbsp.g xbsp.bot xbsp.bot
++ un xbsn.g inn xbsn.bot xbsn.bot ph_trkdb vssa vssa xbsn.top xbsn.g vdda xbsn.top
++ xbsn.gd ph_trkdb vssa vssa xbsn.g vdda xbsn.gd xbsn.bot xbsn.g xbsn.gp xbsn.top xbsn.top
++ xbsn.bot xbsn.g inn xbsn.bot xbsn.gp xbsn.bot ph_trkdb vdda xbsn.gp xbsn.g xbsn.bot xbsn.bot
++ ap xdac.gb topp vssa an xdac.gb topn vssa xdac.cbb ph_addb vssa vssa
++ xdac.cbt xdac.gb vdda xdac.cbt xdac.gbd ph_addb vssa vssa xdac.gb vdda xdac.gbd vssa
++ xdac.gb ph_addb xdac.cbt xdac.cbt xdac.cbb xdac.gb vcm vssa smp xdac.gb vdda vdda smp xdac.gb vssa vssa
++ xadd.bp0 xadd.ga vcm vssa xadd.bn0 xadd.ga vcm vssa xadd.bp1 xadd.ga vcm vssa
++ xadd.bn1 xadd.ga vcm vssa xadd.bp2 xadd.ga vcm vssa xadd.bn2 xadd.ga vcm vssa
++ xadd.cgb ph_adddb vssa vssa xadd.cgt xadd.ga vdda xadd.cgt xadd.gad ph_adddb vssa vssa
++ xadd.ga vdda xadd.gad vssa xadd.ga ph_adddb xadd.cgt xadd.cgt xadd.cgb xadd.ga vcm vssa
++ ap xadd.gr vcm vssa an xadd.gr vcm vssa xadd.cmc xadd.gr xadd.vbn vssa
++ xadd.crb ph_addd vssa vssa xadd.crt xadd.gr vdda xadd.crt xadd.grd ph_addd vssa vssa
++ xadd.gr vdda xadd.grd vssa xadd.gr ph_addd xadd.crt xadd.crt xadd.crb xadd.gr vcm vssa )
+
+* largest voltage between two terminals, after the first period
+let tfrom = 25n
+let keep = time ge tfrom
+let worst = 0
+let wdev = 0
+let count = 0
+let k = 0
+let ndev = 49
+while k < ndev
+  let k = k + 1
+  let a = 4*k - 3
+  let b = a + 1
+  let c = a + 2
+  let d = a + 3
+  set na = $devices[$&a]
+  set nb = $devices[$&b]
+  set nc = $devices[$&c]
+  set nd = $devices[$&d]
+  let pair = max(keep*abs(v($na) - v($nb)))
+  let more = max(keep*abs(v($na) - v($nc)))
+  if more > pair
+    let pair = more
+  end
+  let more = max(keep*abs(v($na) - v($nd)))
+  if more > pair
+    let pair = more
+  end
+  let more = max(keep*abs(v($nb) - v($nc)))
+  if more > pair
+    let pair = more
+  end
+  let more = max(keep*abs(v($nb) - v($nd)))
+  if more > pair
+    let pair = more
+  end
+  let more = max(keep*abs(v($nc) - v($nd)))
+  if more > pair
+    let pair = more
+  end
+  if pair > worst
+    let worst = pair
+    let wdev = k
+  end
+  let count = count + 1
+end
+echo "soa: $&count devices checked, worst is device $&wdev"
+echo "soa_max_v = $&worst"
+
+* tracking time constant of the p side, 10 to 90 % of the 20 mV step
+let tstep = 0.2n + 100n - 2*1.5625n + 1n
+meas tran base find v(up) at=$&tstep
+let lo = base + 2m
+let hi = base + 18m
+meas tran t10 when v(up)=$&lo rise=1 td=$&tstep
+meas tran t90 when v(up)=$&hi rise=1 td=$&tstep
+let tau = (t90 - t10)/ln(9)*1e9
+echo "track_tau_ns = $&tau"
+.endc
+.end
