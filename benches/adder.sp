@@ -38,12 +38,14 @@ rx2p x2p_s x2p 200
 rx2n x2n_s x2n 200
 
 * phase lines at the logic's timing, slot 4 starting at t0
-* The second adder phase starts at t0 + 14 slots; with stretch = 1 it lasts 20 slots instead
-* of 2, which gives the settled reference for the same step.
-.param tadd={t0 + 14*slot}
+* The run starts at the end of an adder phase, so the quantizer's top plates have a DC
+* path, and the next adder phase charges the bootstrap lines. The third starts at t0 + 30 slots, and
+* with stretch = 1 it lasts 20 slots instead of 2, which gives the settled reference.
+.param tadd={t0 + 30*slot}
 .param wadd={2*slot + stretch*18*slot}
-vadd l_add 0 pwl(0 0 {tadd+50p} 0 {tadd+80p} {vdd} {tadd+wadd+50p} {vdd} {tadd+wadd+80p} 0)
-vtrk l_trk 0 pwl(0 0 {t0+12*slot+50p} 0 {t0+12*slot+80p} {vdd} {t0+14*slot+50p} {vdd} {t0+14*slot+80p} 0)
+vadd l_add 0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0 {t0+14*slot+50p} 0 {t0+14*slot+80p} {vdd} {t0+16*slot+50p} {vdd} {t0+16*slot+80p} 0
++ {tadd+50p} 0 {tadd+80p} {vdd} {tadd+wadd+50p} {vdd} {tadd+wadd+80p} 0)
+vtrk l_trk 0 pulse(0 {vdd} {t0+12*slot+50p} 30p 30p {2*slot-30p} {period})
 vca2 l_ca2 0 pulse({vdd} 0 {t0+4*slot+50p} 30p 30p {12*slot-30p} {period})
 vi1 l_i1 0 pulse(0 {vdd} {t0+5*slot+50p} 30p 30p {7*slot-30p} {period})
 xph vssa l_trk vssa l_add l_ca2 l_i1 vssa l_pd
@@ -58,12 +60,19 @@ xdac ap an topp topn ph_add ph_addb vssa vssa vssa vssa vssa vssa vdda vdda vdda
 + vrefp vrefn vcm smp vdda vssa cdac4
 xcmp topp topn vssa smp cmpp cmpn cmprdy vdda vssa strongarm
 
-.options method=gear reltol=1e-4
+* The quantizer's top plates and the bootstrap nodes float at DC, so every node gets 1 Tohm
+* (under 1 pA at these levels) to let the operating point converge at every corner.
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(ap) v(an) v(topp) v(topn) v(ph_add) v(vdda) i(vdda)
 
 .control
 set num_threads=1
-let tadd = 0.2n + 14*1.5625n
+let tadd = 0.2n + 30*1.5625n
+let fast = 0
+let slow = 0
+let cm_fast = 0
+let cm_slow = 0
+let iadd_worst = 0
 
 * normal phase, then held ten times longer
 foreach hold 0 1
@@ -74,13 +83,16 @@ foreach hold 0 1
   let tstop = tend + 0.6n
   tran 10p $&tstop
   let half = v(vdda)[0]/2
-  meas tran tsample when v(ph_add)=$&half fall=1
+  meas tran tsample when v(ph_add)=$&half fall=last
   let tafter = tsample + 0.3n
   let dtop = v(topp) - v(topn)
   let ocm = (v(ap) + v(an))/2
   meas tran sampled find dtop at=$&tafter
   meas tran cm find ocm at=$&tsample
   meas tran iadd avg i(vdda) from=0.5n to=$&tend
+  if -iadd > iadd_worst
+    let iadd_worst = -iadd
+  end
   if $hold eq 0
     let fast = sampled
     let cm_fast = cm
@@ -101,7 +113,7 @@ let sampled_mv = slow*1e3
 echo "adder: settled sample $&sampled_mv mV"
 echo "adder_error_pct = $&err"
 echo "adder_cm_mv = $&cm_err"
-let ma = -iadd*1e3
+let ma = iadd_worst*1e3
 echo "adder_ma = $&ma"
 .endc
 .end

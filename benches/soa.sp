@@ -69,10 +69,10 @@ tran 10p 102n
 * drain, gate, source and body of every device on a boosted node
 set devices = (
 + up xbsp.g inp xbsp.bot xbsp.bot ph_trkdb vssa vssa xbsp.top xbsp.g vdda xbsp.top
-+ xbsp.gd ph_trkdb vssa vssa xbsp.g vdda xbsp.gd xbsp.bot xbsp.g xbsp.gp xbsp.top xbsp.top
++ xbsp.gd ph_trkdb xbsp.bot xbsp.bot xbsp.g vdda xbsp.gd xbsp.bot xbsp.g xbsp.gp xbsp.top xbsp.top
 + xbsp.bot xbsp.g inp xbsp.bot xbsp.gp xbsp.bot ph_trkdb vdda xbsp.gp xbsp.g xbsp.bot xbsp.bot
 + un xbsn.g inn xbsn.bot xbsn.bot ph_trkdb vssa vssa xbsn.top xbsn.g vdda xbsn.top
-+ xbsn.gd ph_trkdb vssa vssa xbsn.g vdda xbsn.gd xbsn.bot xbsn.g xbsn.gp xbsn.top xbsn.top
++ xbsn.gd ph_trkdb xbsn.bot xbsn.bot xbsn.g vdda xbsn.gd xbsn.bot xbsn.g xbsn.gp xbsn.top xbsn.top
 + xbsn.bot xbsn.g inn xbsn.bot xbsn.gp xbsn.bot ph_trkdb vdda xbsn.gp xbsn.g xbsn.bot xbsn.bot
 + ap xdac.gb topp vssa an xdac.gb topn vssa xdac.cbb ph_addb vssa vssa
 + xdac.cbt xdac.gb vdda xdac.cbt xdac.gbd ph_addb vssa vssa xdac.gb vdda xdac.gbd vssa
@@ -103,26 +103,29 @@ while k < ndev
   set nb = $devices[$&b]
   set nc = $devices[$&c]
   set nd = $devices[$&d]
-  let pair = max(keep*abs(v($na) - v($nb)))
-  let more = max(keep*abs(v($na) - v($nc)))
+  let pair = vecmax(keep*abs(v($na) - v($nb)))
+  let more = vecmax(keep*abs(v($na) - v($nc)))
   if more > pair
     let pair = more
   end
-  let more = max(keep*abs(v($na) - v($nd)))
+  let more = vecmax(keep*abs(v($na) - v($nd)))
   if more > pair
     let pair = more
   end
-  let more = max(keep*abs(v($nb) - v($nc)))
+  let more = vecmax(keep*abs(v($nb) - v($nc)))
   if more > pair
     let pair = more
   end
-  let more = max(keep*abs(v($nb) - v($nd)))
+  let more = vecmax(keep*abs(v($nb) - v($nd)))
   if more > pair
     let pair = more
   end
-  let more = max(keep*abs(v($nc) - v($nd)))
+  let more = vecmax(keep*abs(v($nc) - v($nd)))
   if more > pair
     let pair = more
+  end
+  if pair > 1.4
+    echo "soa: device $&k, $na $nb $nc $nd, $&pair V"
   end
   if pair > worst
     let worst = pair

@@ -19,7 +19,7 @@ xmb2 rtp iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u p
 xmrcp vbn vbcp rtp vdda sg13_lv_pmos w=4u l=0.2u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; as mcp1 at 1/6
 xmrcn1 vbn gfn rr vssa sg13_lv_nmos w=1.5u l=0.5u as=0.45p ad=0.45p ps=3.6u pd=3.6u ; as mcn1 at 1/12, one on each booster output
 xmrcn2 vbn gfp rr vssa sg13_lv_nmos w=1.5u l=0.5u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-xmb3 rr vbn vssa vssa sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; as msn at 1/18
+xmb3 rr vbn vssa vssa sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; as msn at 1/21
 XCBN vbn vssa cap_cmim w=6u l=6u
 
 * power-down clamps
@@ -28,13 +28,13 @@ xmpd2 vbn pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=
 xmpd4 vbcp pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * input pair
-xmtail tail iadd vdda vdda sg13_lv_pmos w=144u l=0.5u ng=48 as=43.2p ad=43.2p ps=288.6u pd=288.6u ; 24 units, 250 uA
-xmin1 fn inp tail vdda sg13_lv_pmos w=36u l=0.13u ng=8 as=10.8p ad=10.8p ps=72.6u pd=72.6u ; 125 uA at gm/ID 15, gm 1.9 mS (own operating point, tt), L = 0.13 um for little input capacitance
+xmtail tail iadd vdda vdda sg13_lv_pmos w=180u l=0.5u ng=60 as=54p ad=54p ps=360.6u pd=360.6u ; 30 units, 300 uA, for the two-slot settling at ss_cold (adder bench)
+xmin1 fn inp tail vdda sg13_lv_pmos w=36u l=0.13u ng=8 as=10.8p ad=10.8p ps=72.6u pd=72.6u ; 150 uA at gm/ID 14, gm 1.9 mS (own operating point, tt), L = 0.13 um for little input capacitance
 xmin2 fp inn tail vdda sg13_lv_pmos w=36u l=0.13u ng=8 as=10.8p ad=10.8p ps=72.6u pd=72.6u ; matched half
 
 * folding sinks, all under the common-mode loop
-xmsn fn cmc vssa vssa sg13_lv_nmos w=18u l=0.5u ng=18 as=5.4p ad=5.4p ps=36.6u pd=36.6u ; 180 uA at gm/ID 10, gm 1.8 mS for the common-mode loop
-xmsp fp cmc vssa vssa sg13_lv_nmos w=18u l=0.5u ng=18 as=5.4p ad=5.4p ps=36.6u pd=36.6u ; matched half
+xmsn fn cmc vssa vssa sg13_lv_nmos w=21u l=0.5u ng=21 as=6.3p ad=6.3p ps=42.6u pd=42.6u ; 210 uA, 21 times the replica's sink, gm about 2 mS for the common-mode loop
+xmsp fp cmc vssa vssa sg13_lv_nmos w=21u l=0.5u ng=21 as=6.3p ad=6.3p ps=42.6u pd=42.6u ; matched half
 
 * boosted NMOS cascodes
 * The NMOS cascode alone gains under 20 at 0.3 V across it, so each gate is driven by a
@@ -104,13 +104,13 @@ xma2p bp2 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xma2n bn2 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * bootstrap for ga
-XCG cgt cgb cap_cmim w=8u l=8u
+XCG cgt cgb cap_cmim w=7u l=7u
 xmh1 cgb ph_adddb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmh2 cgt ga vdda cgt sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmh3 gad ph_adddb vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmh4 ga vdda gad vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmh5 ga ph_adddb cgt cgt sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmh6 cgb ga vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmh5 ga ph_adddb cgt cgt sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; ga must be up within 0.3 ns at ss_cold, since the adder phase is only two slots
+xmh6 cgb ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * Caf, feedback
 XCFP0 sp ap cap_cmim w=4.4u l=4.4u
@@ -136,7 +136,7 @@ xmran an gr vcm vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=
 xmrc cmc gr vbn vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * bootstrap for gr
-XCR crt crb cap_cmim w=8u l=8u
+XCR crt crb cap_cmim w=7u l=7u
 xmg1 crb ph_addd vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmg2 crt gr vdda crt sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmg3 grd ph_addd vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u

@@ -18,7 +18,9 @@ xcb top bot cap_cmim w=14u l=14u
 * short-channel devices, sized for ron x 0.3 pF under 0.3 ns at ss_cold in the 23 ns hold time
 xmn1 bot ckb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmp3 top g vdda top sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmn10 gd ckb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* The gate's pull-down ends on the bottom plate, which falls with the gate, so mn7 never holds
+* the whole boosted gate across it while the capacitor's plates are still high.
+xmn10 gd ckb bot bot sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * cascode limits the pull-down's drain to vdda minus a threshold when the gate is boosted
 xmn7 g vdda gd bot sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 

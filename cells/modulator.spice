@@ -36,8 +36,8 @@ xint2 x1p x1n s2p s2n x2p x2n x2op x2on vcm vcmi ph_i1 ph_i1d ph_i1db ph_i2 ph_i
 xadd up un x1p x1n x2p x2n ap an vcm vcmi iadd
 + ph_trkd ph_trkdb ph_ca2 ph_ca2b ph_i1 ph_i1b ph_add ph_addb ph_addd ph_adddb pd pdb vdda vssa adder
 xcdac ap an topp topn ph_add ph_addb up2 up1 up0 dn2 dn1 dn0 up2b up1b up0b dn2b dn1b dn0b
-+ vrefp vrefn vcm vdda vssa cdac4
-xcmp topp topn cmp_clk cmp_p cmp_n cmp_rdy vdda vssa strongarm
++ vrefp vrefn vcm smp vdda vssa cdac4
+xcmp topp topn cmp_clk smp cmp_p cmp_n cmp_rdy vdda vssa strongarm
 
 * reference decoupling, 2 pF each
 xdcp vrefp vssa cap_cmim w=36.5u l=36.5u
