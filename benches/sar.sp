@@ -136,8 +136,8 @@ foreach r -5e-3 5e-3 1e-4 -1e-4 1e-3 -1e-3
   end
 
   * enable after the sampling line has passed vcm
-  meas tran tgb when v(xdac.gb)=0.6 fall=1
-  meas tran ten when v(smp)=$&half rise=1
+  meas tran tgb when v(xdac.gb)=0.6 fall=last
+  meas tran ten when v(smp)=$&half rise=last
   let gate = (ten - tgb)*1e9
   if gate < gate_min
     let gate_min = gate

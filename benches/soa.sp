@@ -60,7 +60,9 @@ xdac ap an topp topn ph_add ph_addb vssa vssa vssa vssa vssa vssa vdda vdda vdda
 vrp vrefp 0 0.95
 vrn vrefn 0 0.25
 
-.options method=gear reltol=1e-4
+* The quantizer's top plates and the bootstrap nodes float at DC, so every node gets 1 Tohm
+* (under 1 pA at these levels) to let the operating point converge at every corner.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

@@ -27,7 +27,9 @@ xmn7 g vdda gd bot sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * on phase: cb across gate and input
 * 2 um keeps the gate's rise within 80 ps into about 50 fF
 xmp4 g gp top top sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmn5 bot g in bot sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* The bottom plate is also the switch's body, so it must follow the input as fast as the
+* sample does. At 2 um its lag gave a 0.4 ns tail at tt.
+xmn5 bot g in bot sg13_lv_nmos w=6u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * gate of mp4
 * Off, gp sits at ckb's high level and holds mp4 off. At turn-on mp9 drops it to a threshold
