@@ -11,6 +11,7 @@
 .param t0=0.2n
 .param peak=0.375
 .param step=20m
+.param tflip=10n
 
 * supplies, references and bias
 vdd vdda 0 {vdd}
@@ -21,14 +22,14 @@ iib vdda ibias 10u
 vpd l_pd 0 0
 
 * input at 1.5 times full scale, 50 ohm per side
-* The input swaps sign once a period, so every switch holds one extreme while the other
-* comes in. A small step in the fourth tracking phase gives the tracking time constant.
+* The input swaps sign once a period, in the hold phase, so every switch holds one extreme
+* while the other comes in. A small step in the fourth tracking phase gives the tracking time constant.
 .param tstep={t0 + 4*period - 2*slot + 1n}
-vinp inp_s 0 pwl(0 {0.6+peak} {period-1n} {0.6+peak} {period} {0.6-peak} {2*period-1n} {0.6-peak}
-+ {2*period} {0.6+peak} {3*period-1n} {0.6+peak} {3*period} {0.6-peak} {4*period-1n} {0.6-peak} {4*period} {0.6+peak})
+vinp inp_s 0 pwl(0 {0.6+peak} {tflip} {0.6+peak} {tflip+1n} {0.6-peak} {period+tflip} {0.6-peak} {period+tflip+1n} {0.6+peak}
++ {2*period+tflip} {0.6+peak} {2*period+tflip+1n} {0.6-peak} {3*period+tflip} {0.6-peak} {3*period+tflip+1n} {0.6+peak})
 vstp inp_t inp_s pwl(0 0 {tstep} 0 {tstep+10p} {step})
-vinn inn_s 0 pwl(0 {0.6-peak} {period-1n} {0.6-peak} {period} {0.6+peak} {2*period-1n} {0.6+peak}
-+ {2*period} {0.6-peak} {3*period-1n} {0.6-peak} {3*period} {0.6+peak} {4*period-1n} {0.6+peak} {4*period} {0.6-peak})
+vinn inn_s 0 pwl(0 {0.6-peak} {tflip} {0.6-peak} {tflip+1n} {0.6+peak} {period+tflip} {0.6+peak} {period+tflip+1n} {0.6-peak}
++ {2*period+tflip} {0.6-peak} {2*period+tflip+1n} {0.6+peak} {3*period+tflip} {0.6+peak} {3*period+tflip+1n} {0.6-peak})
 rsp inp_t inp 50
 rsn inn_s inn 50
 
@@ -73,9 +74,11 @@ set devices = (
 + up xbsp.g inp xbsp.bot xbsp.bot ph_trkdb vssa vssa xbsp.top xbsp.g vdda xbsp.top
 + xbsp.gd ph_trkdb xbsp.bot xbsp.bot xbsp.g vdda xbsp.gd xbsp.bot xbsp.g xbsp.gp xbsp.top xbsp.top
 + xbsp.bot xbsp.g inp xbsp.bot xbsp.gp xbsp.bot ph_trkdb vdda xbsp.gp xbsp.g xbsp.bot xbsp.bot
++ xbsp.gp xbsp.ck xbsp.bot xbsp.bot
 + un xbsn.g inn xbsn.bot xbsn.bot ph_trkdb vssa vssa xbsn.top xbsn.g vdda xbsn.top
 + xbsn.gd ph_trkdb xbsn.bot xbsn.bot xbsn.g vdda xbsn.gd xbsn.bot xbsn.g xbsn.gp xbsn.top xbsn.top
 + xbsn.bot xbsn.g inn xbsn.bot xbsn.gp xbsn.bot ph_trkdb vdda xbsn.gp xbsn.g xbsn.bot xbsn.bot
++ xbsn.gp xbsn.ck xbsn.bot xbsn.bot
 + ap xdac.gb topp vssa an xdac.gb topn vssa xdac.cbb ph_addb vssa vssa
 + xdac.cbt xdac.gb vdda xdac.cbt xdac.gbd ph_addb vssa vssa xdac.gb vdda xdac.gbd vssa
 + xdac.gb ph_addb xdac.cbt xdac.cbt xdac.cbb xdac.gb vcm vssa smp xdac.gb vdda vdda smp xdac.gb vssa vssa
@@ -94,7 +97,7 @@ let worst = 0
 let wdev = 0
 let count = 0
 let k = 0
-let ndev = 49
+let ndev = 51
 while k < ndev
   let k = k + 1
   let a = 4*k - 3

@@ -32,11 +32,15 @@ xmp4 g gp top top sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmn5 bot g in bot sg13_lv_nmos w=6u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * gate of mp4
-* Off, gp sits at ckb's high level and holds mp4 off. At turn-on mp9 drops it to a threshold
-* above ground, and once the gate is up mn8 ties it to the bottom plate, so mp4 never sees
-* more than the capacitor's voltage.
+* Off, gp sits at ckb's high level through mp9 and holds mp4 off. At turn-on mn9 pulls it to
+* the grounded bottom plate, a PMOS alone stopping a threshold short of ground, which left mp4
+* nearly off at ss_cold. Once the gate is up mn8 ties gp to the bottom plate, so mp4 never
+* sees more than the capacitor's voltage.
 xmp9 gp bot ckb vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmn8 gp g bot bot sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmn9 gp ck bot bot sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmi1 ck ckb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmi2 ck ckb vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * wire loads
 xw1 g vssa cparasitic c=8f
