@@ -23,8 +23,9 @@ vpd l_pd 0 0
 
 * input at 1.5 times full scale, 50 ohm per side
 * The input swaps sign once a period, in the hold phase, so every switch holds one extreme
-* while the other comes in. A small step in the fourth tracking phase gives the tracking time constant.
-.param tstep={t0 + 4*period - 2*slot + 1n}
+* while the other comes in. A small step 2 ns into the fourth tracking phase, once the
+* sample has settled, gives the tracking time constant.
+.param tstep={t0 + 4*period - 2*slot + 2n}
 vinp inp_s 0 pwl(0 {0.6+peak} {tflip} {0.6+peak} {tflip+1n} {0.6-peak} {period+tflip} {0.6-peak} {period+tflip+1n} {0.6+peak}
 + {2*period+tflip} {0.6+peak} {2*period+tflip+1n} {0.6-peak} {3*period+tflip} {0.6-peak} {3*period+tflip+1n} {0.6+peak})
 vstp inp_t inp_s pwl(0 0 {tstep} 0 {tstep+10p} {step})
@@ -142,7 +143,7 @@ echo "soa: $&count devices checked, worst is device $&wdev"
 echo "soa_max_v = $&worst"
 
 * tracking time constant of the p side, 10 to 90 % of the 20 mV step
-let tstep = 0.2n + 100n - 2*1.5625n + 1n
+let tstep = 0.2n + 100n - 2*1.5625n + 2n
 meas tran base find v(up) at=$&tstep
 let lo = base + 2m
 let hi = base + 18m
