@@ -14,7 +14,7 @@
 
 * supplies, references and bias
 vdd vdda 0 {vdd}
-vdda vdda_add 0 {vdd}
+vadder vdda_add 0 {vdd}
 vss vssa 0 0
 vcms vcm_s 0 0.6
 rcm vcm_s vcm 20
@@ -38,9 +38,9 @@ rx2p x2p_s x2p 200
 rx2n x2n_s x2n 200
 
 * phase lines at the logic's timing, slot 4 starting at t0
-* The run starts at the end of an adder phase, so the quantizer's top plates have a DC
-* path, and the next adder phase charges the bootstrap lines. The third starts at t0 + 30 slots, and
-* with stretch = 1 it lasts 20 slots instead of 2, which gives the settled reference.
+* The run starts at the end of an adder phase, and the next adder phase charges the
+* bootstrap lines. The third starts at t0 + 30 slots. With stretch = 1 it lasts 20 slots
+* instead of 2, which gives the settled reference for the same step.
 .param tadd={t0 + 30*slot}
 .param wadd={2*slot + stretch*18*slot}
 vadd l_add 0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0 {t0+14*slot+50p} 0 {t0+14*slot+80p} {vdd} {t0+16*slot+50p} {vdd} {t0+16*slot+80p} 0
@@ -63,7 +63,22 @@ xcmp topp topn vssa smp cmpp cmpn cmprdy vdda vssa strongarm
 * The quantizer's top plates and the bootstrap nodes float at DC, so every node gets 1 Tohm
 * (under 1 pA at these levels) to let the operating point converge at every corner.
 .options method=gear reltol=1e-4 rshunt=1e12
-.save v(ap) v(an) v(topp) v(topn) v(ph_add) v(vdda) i(vdda)
+.save v(ap) v(an) v(topp) v(topn) v(ph_add) v(vdda) i(vadder)
+.save @n.xadd.xota.xmtail.nsg13_lv_pmos[vds] @n.xadd.xota.xmtail.nsg13_lv_pmos[vdss]
+.save @n.xadd.xota.xmin1.nsg13_lv_pmos[vds] @n.xadd.xota.xmin1.nsg13_lv_pmos[vdss]
+.save @n.xadd.xota.xmin2.nsg13_lv_pmos[vds] @n.xadd.xota.xmin2.nsg13_lv_pmos[vdss]
+.save @n.xadd.xota.xmsn.nsg13_lv_nmos[vds] @n.xadd.xota.xmsn.nsg13_lv_nmos[vdss]
+.save @n.xadd.xota.xmsp.nsg13_lv_nmos[vds] @n.xadd.xota.xmsp.nsg13_lv_nmos[vdss]
+.save @n.xadd.xota.xmcn1.nsg13_lv_nmos[vds] @n.xadd.xota.xmcn1.nsg13_lv_nmos[vdss]
+.save @n.xadd.xota.xmcn2.nsg13_lv_nmos[vds] @n.xadd.xota.xmcn2.nsg13_lv_nmos[vdss]
+.save @n.xadd.xota.xmcp1.nsg13_lv_pmos[vds] @n.xadd.xota.xmcp1.nsg13_lv_pmos[vdss]
+.save @n.xadd.xota.xmcp2.nsg13_lv_pmos[vds] @n.xadd.xota.xmcp2.nsg13_lv_pmos[vdss]
+.save @n.xadd.xota.xmtn.nsg13_lv_pmos[vds] @n.xadd.xota.xmtn.nsg13_lv_pmos[vdss]
+.save @n.xadd.xota.xmtp.nsg13_lv_pmos[vds] @n.xadd.xota.xmtp.nsg13_lv_pmos[vdss]
+.save @n.xadd.xota.xmgn1.nsg13_lv_nmos[vds] @n.xadd.xota.xmgn1.nsg13_lv_nmos[vdss]
+.save @n.xadd.xota.xmgn2.nsg13_lv_nmos[vds] @n.xadd.xota.xmgn2.nsg13_lv_nmos[vdss]
+.save @n.xadd.xota.xmgl1.nsg13_lv_pmos[vds] @n.xadd.xota.xmgl1.nsg13_lv_pmos[vdss]
+.save @n.xadd.xota.xmgl2.nsg13_lv_pmos[vds] @n.xadd.xota.xmgl2.nsg13_lv_pmos[vdss]
 
 .control
 set num_threads=1
@@ -73,6 +88,7 @@ let slow = 0
 let cm_fast = 0
 let cm_slow = 0
 let iadd_worst = 0
+let head_mv = 0
 
 * normal phase, then held ten times longer
 foreach hold 0 1
@@ -89,7 +105,8 @@ foreach hold 0 1
   let ocm = (v(ap) + v(an))/2
   meas tran sampled find dtop at=$&tafter
   meas tran cm find ocm at=$&tsample
-  meas tran iadd avg i(vdda) from=0.5n to=$&tend
+  let tfrom = tadd - 25n
+  meas tran iadd avg i(vadder) from=$&tfrom to=$&tadd
   if -iadd > iadd_worst
     let iadd_worst = -iadd
   end
@@ -99,6 +116,20 @@ foreach hold 0 1
   else
     let slow = sampled
     let cm_slow = cm
+    * saturation headroom of the amplifier at the end of the held phase, output at full scale
+    set devices = ( xmtail.nsg13_lv_pmos xmin1.nsg13_lv_pmos xmin2.nsg13_lv_pmos xmsn.nsg13_lv_nmos xmsp.nsg13_lv_nmos xmcn1.nsg13_lv_nmos xmcn2.nsg13_lv_nmos xmcp1.nsg13_lv_pmos xmcp2.nsg13_lv_pmos xmtn.nsg13_lv_pmos xmtp.nsg13_lv_pmos xmgn1.nsg13_lv_nmos xmgn2.nsg13_lv_nmos xmgl1.nsg13_lv_pmos xmgl2.nsg13_lv_pmos )
+    let thead = tend - 0.1n
+    let head_min = 1
+    foreach dev $devices
+      let h = abs(@n.xadd.xota.$dev[vds]) - abs(@n.xadd.xota.$dev[vdss])
+      meas tran hd find h at=$&thead
+      let hd_mv = hd*1e3
+      echo "adder: $dev headroom $&hd_mv mV"
+      if hd < head_min
+        let head_min = hd
+      end
+    end
+    let head_mv = head_min*1e3
   end
 end
 
@@ -115,5 +146,6 @@ echo "adder_error_pct = $&err"
 echo "adder_cm_mv = $&cm_err"
 let ma = iadd_worst*1e3
 echo "adder_ma = $&ma"
+echo "adder_headroom_mv = $&head_mv"
 .endc
 .end

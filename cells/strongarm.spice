@@ -34,7 +34,7 @@ xmed dip clk din vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * Every later gate hangs on these, so xa and xb see the same load whatever the held state is.
 * The 4/1.2 um ratio puts their switching point near 0.35 V, below the 0.5 V at which xa and
 * xb hang together for a residue under 0.2 mV, so neither buffer fires before the latch has
-* resolved (own transient, tt and ss_cold).
+* resolved (sar bench, every corner).
 xmia1 ia xa vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=2.8u pd=2.8u
 xmia2 ia xa vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmib1 ib xb vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.36p ad=0.36p ps=2.8u pd=2.8u
@@ -77,7 +77,7 @@ xmdc4 ddc nb vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * than 0.12 ns later, by which time xa, xb, dip and din are precharged (own transient, ss_cold).
 xmrb1p readyb decided vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmrb1q readyb clk vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmrb1n readyb decided drb vssa sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; narrow, so the bit leads ready by 0.25 ns at ss_cold (own transient)
+xmrb1n readyb decided drb vssa sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u ; narrow, so the bit leads ready by 0.3 ns at ss_cold (sar bench)
 xmrb1m drb clk vssa vssa sg13_lv_nmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xmrb2p rdy readyb vdda vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; drives the capture register clocks and the logic, about 15 fF
 xmrb2n rdy readyb vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
