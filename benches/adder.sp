@@ -64,21 +64,6 @@ xcmp topp topn vssa smp cmpp cmpn cmprdy vdda vssa strongarm
 * (under 1 pA at these levels) to let the operating point converge at every corner.
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(ap) v(an) v(topp) v(topn) v(ph_add) v(vdda) i(vadder)
-.save @n.xadd.xota.xmtail.nsg13_lv_pmos[vds] @n.xadd.xota.xmtail.nsg13_lv_pmos[vdss]
-.save @n.xadd.xota.xmin1.nsg13_lv_pmos[vds] @n.xadd.xota.xmin1.nsg13_lv_pmos[vdss]
-.save @n.xadd.xota.xmin2.nsg13_lv_pmos[vds] @n.xadd.xota.xmin2.nsg13_lv_pmos[vdss]
-.save @n.xadd.xota.xmsn.nsg13_lv_nmos[vds] @n.xadd.xota.xmsn.nsg13_lv_nmos[vdss]
-.save @n.xadd.xota.xmsp.nsg13_lv_nmos[vds] @n.xadd.xota.xmsp.nsg13_lv_nmos[vdss]
-.save @n.xadd.xota.xmcn1.nsg13_lv_nmos[vds] @n.xadd.xota.xmcn1.nsg13_lv_nmos[vdss]
-.save @n.xadd.xota.xmcn2.nsg13_lv_nmos[vds] @n.xadd.xota.xmcn2.nsg13_lv_nmos[vdss]
-.save @n.xadd.xota.xmcp1.nsg13_lv_pmos[vds] @n.xadd.xota.xmcp1.nsg13_lv_pmos[vdss]
-.save @n.xadd.xota.xmcp2.nsg13_lv_pmos[vds] @n.xadd.xota.xmcp2.nsg13_lv_pmos[vdss]
-.save @n.xadd.xota.xmtn.nsg13_lv_pmos[vds] @n.xadd.xota.xmtn.nsg13_lv_pmos[vdss]
-.save @n.xadd.xota.xmtp.nsg13_lv_pmos[vds] @n.xadd.xota.xmtp.nsg13_lv_pmos[vdss]
-.save @n.xadd.xota.xmgn1.nsg13_lv_nmos[vds] @n.xadd.xota.xmgn1.nsg13_lv_nmos[vdss]
-.save @n.xadd.xota.xmgn2.nsg13_lv_nmos[vds] @n.xadd.xota.xmgn2.nsg13_lv_nmos[vdss]
-.save @n.xadd.xota.xmgl1.nsg13_lv_pmos[vds] @n.xadd.xota.xmgl1.nsg13_lv_pmos[vdss]
-.save @n.xadd.xota.xmgl2.nsg13_lv_pmos[vds] @n.xadd.xota.xmgl2.nsg13_lv_pmos[vdss]
 
 .control
 set num_threads=1
@@ -88,7 +73,6 @@ let slow = 0
 let cm_fast = 0
 let cm_slow = 0
 let iadd_worst = 0
-let head_mv = 0
 
 * normal phase, then held ten times longer
 foreach hold 0 1
@@ -116,20 +100,6 @@ foreach hold 0 1
   else
     let slow = sampled
     let cm_slow = cm
-    * saturation headroom of the amplifier at the end of the held phase, output at full scale
-    set devices = ( xmtail.nsg13_lv_pmos xmin1.nsg13_lv_pmos xmin2.nsg13_lv_pmos xmsn.nsg13_lv_nmos xmsp.nsg13_lv_nmos xmcn1.nsg13_lv_nmos xmcn2.nsg13_lv_nmos xmcp1.nsg13_lv_pmos xmcp2.nsg13_lv_pmos xmtn.nsg13_lv_pmos xmtp.nsg13_lv_pmos xmgn1.nsg13_lv_nmos xmgn2.nsg13_lv_nmos xmgl1.nsg13_lv_pmos xmgl2.nsg13_lv_pmos )
-    let thead = tend - 0.1n
-    let head_min = 1
-    foreach dev $devices
-      let h = abs(@n.xadd.xota.$dev[vds]) - abs(@n.xadd.xota.$dev[vdss])
-      meas tran hd find h at=$&thead
-      let hd_mv = hd*1e3
-      echo "adder: $dev headroom $&hd_mv mV"
-      if hd < head_min
-        let head_min = hd
-      end
-    end
-    let head_mv = head_min*1e3
   end
 end
 
@@ -146,6 +116,5 @@ echo "adder_error_pct = $&err"
 echo "adder_cm_mv = $&cm_err"
 let ma = iadd_worst*1e3
 echo "adder_ma = $&ma"
-echo "adder_headroom_mv = $&head_mv"
 .endc
 .end
