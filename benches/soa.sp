@@ -5,6 +5,8 @@
 .include ../cells/biasgen.spice
 .include ../cells/adder.spice
 .include ../cells/cdac4.spice
+.include ../cells/int1.spice
+.include ../cells/int2.spice
 
 .param slot=1.5625n
 .param period={16*slot}
@@ -45,7 +47,8 @@ vadd l_add 0 pulse({vdd} 0 {t0+2*slot+50p} 30p 30p {14*slot-30p} {period})
 vtrk l_trk 0 pulse(0 {vdd} {t0+14*slot+50p} 30p 30p {2*slot-30p} {period})
 vca2 l_ca2 0 pulse(0 {vdd} {t0+2*slot+50p} 30p 30p {4*slot-30p} {period})
 vi1 l_i1 0 pulse(0 {vdd} {t0+7*slot+50p} 30p 30p {7*slot-30p} {period})
-xph vssa l_trk vssa l_add l_ca2 l_i1 vssa l_pd
+vi2 l_i2 0 pulse(0 {vdd} {t0+15*slot+50p} 30p 30p {7*slot-30p} {period})
+xph vssa l_trk l_i2 l_add l_ca2 l_i1 vssa l_pd
 + ph_rst ph_rstb ph_trk ph_trkb ph_trkd ph_trkdb ph_i2 ph_i2b ph_add ph_addb ph_addd ph_adddb
 + ph_ca2 ph_ca2b ph_i1 ph_i1b ph_i1d ph_i1db cmp_clk pd pdb vdda vssa drvphase
 
@@ -53,8 +56,10 @@ xph vssa l_trk vssa l_add l_ca2 l_i1 vssa l_pd
 xbias ibias pd pdb vcmi iadd vbp vbpc vbnc vbcm vdda vssa biasgen
 xbsp inp up ph_trkdb vdda vssa bootswitch
 xbsn inn un ph_trkdb vdda vssa bootswitch
-xcs1p up vcmi cap_cmim w=18.2u l=18.2u
-xcs1n un vcmi cap_cmim w=18.2u l=18.2u
+xint1 up un s1p s1n x1p x1n vcm vcmi ph_trk ph_i1 ph_i1b vssa vdda vdda vssa int1
+xint2 x1p x1n s2p s2n x2p x2n x2op x2on vcm vcmi ph_i1 ph_i1d ph_i1db ph_i2 ph_i2b vssa vdda vdda vssa int2
+xnsp x2op vssa cap_cmim w=12.9u l=12.9u
+xnsn x2on vssa cap_cmim w=12.9u l=12.9u
 xadd up un x1p x1n x2p x2n ap an vcm vcmi iadd
 + ph_trkd ph_trkdb ph_ca2 ph_ca2b ph_i1 ph_i1b ph_add ph_addb ph_addd ph_adddb pd pdb vdda vssa adder
 xdac ap an topp topn ph_add ph_addb vssa vssa vssa vssa vssa vssa vdda vdda vdda vdda vdda vdda
@@ -89,7 +94,13 @@ set devices = (
 + xadd.ga vdda xadd.gad vssa xadd.ga ph_adddb xadd.cgt xadd.cgt xadd.cgb xadd.ga vcm vssa
 + ap xadd.gr vcm vssa an xadd.gr vcm vssa xadd.cmc xadd.gr xadd.vbn vssa
 + xadd.crb ph_addd vssa vssa xadd.crt xadd.gr vdda xadd.crt xadd.grd ph_addd vssa vssa
-+ xadd.gr vdda xadd.grd vssa xadd.gr ph_addd xadd.crt xadd.crt xadd.crb xadd.gr vcm vssa )
++ xadd.gr vdda xadd.grd vssa xadd.gr ph_addd xadd.crt xadd.crt xadd.crb xadd.gr vcm vssa
++ up xint1.gv vcm vssa un xint1.gv vcm vssa xint1.gvb ph_i1b vssa vssa
++ xint1.gvt xint1.gv vdda xint1.gvt xint1.gvd ph_i1b vssa vssa xint1.gv vdda xint1.gvd vssa
++ xint1.gv ph_i1b xint1.gvt xint1.gvt xint1.gvb xint1.gv vcm vssa
++ xint2.c2p xint2.gw vcm vssa xint2.c2n xint2.gw vcm vssa x2op xint2.gw x2p vssa x2on xint2.gw x2n vssa
++ xint2.gwb ph_i2b vssa vssa xint2.gwt xint2.gw vdda xint2.gwt xint2.gwd ph_i2b vssa vssa
++ xint2.gw vdda xint2.gwd vssa xint2.gw ph_i2b xint2.gwt xint2.gwt xint2.gwb xint2.gw vcm vssa )
 
 * largest voltage between two terminals, after the first period
 let tfrom = 25n
@@ -98,7 +109,7 @@ let worst = 0
 let wdev = 0
 let count = 0
 let k = 0
-let ndev = 51
+let ndev = 69
 while k < ndev
   let k = k + 1
   let a = 4*k - 3
