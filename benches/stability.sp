@@ -162,6 +162,76 @@ ra_sn a_sn a_vcmi 1G
 ea_cm a_cmset 0 value={v(a_vbn) + 100*(0.5*(v(a_ap) + v(a_an)) - 0.6)}
 ra_cm a_cmset a_cmc 1G
 
+* local loops: cascode regulation of both OTAs and the bias generator's replica
+* Each loop is broken on one side only, in its own copy with its own bias generator.
+* The OTAs are closed at unity gain by ideal sources, their common mode is set at DC.
+il_bias vdda l_ibias 10u
+vl_pd l_pd 0 0
+vl_pdb l_pdb 0 {vdd}
+xl_bias l_ibias l_pd l_pdb l_vcmi l_iadd l_vbp l_vbpc l_vbn l_vbcm l_vbcmx vdda vssa biasgen_core
+vl_tr l_vbcmx l_vbcm dc 0 ac 0
+il_tr 0 l_vbcmx dc 0 ac 0
+
+* shared OTA with its integrator 1 load, regulation loop broken at gbp
+xl_ota l_inp l_inn l_outp l_outn l_cmc l_vbp l_vbn l_gbp l_gbpx l_gbn l_gbn vdda vssa ota_amp
+vl_tg l_gbpx l_gbp dc 0 ac 0
+il_tg 0 l_gbpx dc 0 ac 0
+bl_inn l_inn 0 v = v(l_vcmi) + (v(l_outp) - v(l_outn))/2
+bl_inp l_inp 0 v = v(l_vcmi) - (v(l_outp) - v(l_outn))/2
+bl_cm l_cmdc 0 v = v(l_vbcm) + (v(l_outp) + v(l_outn))/2 - 0.6
+rl_cm l_cmdc l_cmc 1meg
+xl_cop l_outp vssa cap_cmim w=25.8u l=25.8u
+xl_con l_outn vssa cap_cmim w=25.8u l=25.8u
+
+* adder amplifier, copied from its cell with the booster output of one side brought out
+xl_add l_ainp l_ainn l_aop l_aon l_acmc l_avbn l_iadd l_pd l_pdb l_gfn l_gfnx vdda vssa l_adder_amp
+vl_ta l_gfnx l_gfn dc 0 ac 0
+il_ta 0 l_gfnx dc 0 ac 0
+bl_ainn l_ainn 0 v = v(l_vcmi) + (v(l_aop) - v(l_aon))/2
+bl_ainp l_ainp 0 v = v(l_vcmi) - (v(l_aop) - v(l_aon))/2
+bl_acm l_acmdc 0 v = v(l_avbn) + 10*((v(l_aop) + v(l_aon))/2 - 0.6)
+rl_acm l_acmdc l_acmc 1meg
+xl_aop l_aop vssa cap_cmim w=11.5u l=11.5u
+xl_aon l_aon vssa cap_cmim w=11.5u l=11.5u
+
+.subckt l_adder_amp inp inn outp outn cmc vbn iadd pd pdb gfn gfnx vdda vssa
+xmb1 iadd iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmb8 vbnr iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmb9 vbnr vbnr vssa vssa sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmb6 vbcp vbnr vssa vssa sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmb7 vbcp vbcp vdda vdda sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmb2 rtp iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmrcp vbn vbcp rtp vdda sg13_lv_pmos w=4u l=0.2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmrcn1 vbn gfn rr vssa sg13_lv_nmos w=1.5u l=0.5u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+xmrcn2 vbn gfp rr vssa sg13_lv_nmos w=1.5u l=0.5u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+xmb3 rr vbn vssa vssa sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XCBN vbn vssa cap_cmim w=6u l=6u
+xmpd1 iadd pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmpd2 vbn pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmpd4 vbcp pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmtail tail iadd vdda vdda sg13_lv_pmos w=144u l=0.5u ng=48 as=43.2p ad=43.2p ps=288.6u pd=288.6u
+xmin1 fn inp tail vdda sg13_lv_pmos w=36u l=0.13u ng=8 as=10.8p ad=10.8p ps=72.6u pd=72.6u
+xmin2 fp inn tail vdda sg13_lv_pmos w=36u l=0.13u ng=8 as=10.8p ad=10.8p ps=72.6u pd=72.6u
+xmsn fn cmc vssa vssa sg13_lv_nmos w=18u l=0.5u ng=18 as=5.4p ad=5.4p ps=36.6u pd=36.6u
+xmsp fp cmc vssa vssa sg13_lv_nmos w=18u l=0.5u ng=18 as=5.4p ad=5.4p ps=36.6u pd=36.6u
+xmcn1 outn gfnx fn vssa sg13_lv_nmos w=18u l=0.5u ng=4 as=5.4p ad=5.4p ps=36.6u pd=36.6u
+xmcn2 outp gfp fp vssa sg13_lv_nmos w=18u l=0.5u ng=4 as=5.4p ad=5.4p ps=36.6u pd=36.6u
+xmgn1 gfn fn vssa vssa sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmgn2 gfp fp vssa vssa sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmgl1 gfn iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmgl2 gfp iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xmcp1 outn vbcp tn vdda sg13_lv_pmos w=24u l=0.2u ng=5 as=7.2p ad=7.2p ps=48.6u pd=48.6u
+xmcp2 outp vbcp tp vdda sg13_lv_pmos w=24u l=0.2u ng=5 as=7.2p ad=7.2p ps=48.6u pd=48.6u
+xmtn tn iadd vdda vdda sg13_lv_pmos w=36u l=0.5u ng=12 as=10.8p ad=10.8p ps=72.6u pd=72.6u
+xmtp tp iadd vdda vdda sg13_lv_pmos w=36u l=0.5u ng=12 as=10.8p ad=10.8p ps=72.6u pd=72.6u
+xw1 fn vssa cparasitic c=3f
+xw2 fp vssa cparasitic c=3f
+xw3 outp vssa cparasitic c=3f
+xw4 outn vssa cparasitic c=3f
+xw5 iadd vssa cparasitic c=5f
+xw6 vbn vssa cparasitic c=3f
+.ends l_adder_amp
+
 .control
 set num_threads=1
 echo stability: shared OTA loops
@@ -318,5 +388,104 @@ echo "ugf_adder_mhz = $&ugf_dm_mhz"
 echo "ugf_cmfb_adder_mhz = $&ugf_cm_mhz"
 echo "pm_adder_deg = $&pm_adder_deg"
 echo "pm_cmfb_adder_deg = $&pm_cmfb_adder_deg"
+
+* local loops, Middlebrook's voltage and current injections
+echo "stability: local loops"
+set pm_local = 999
+
+* bias generator's replica loop
+alter vl_tr acmag = 1
+ac dec 20 100k 50g
+let tv = -v(l_vbcm)/v(l_vbcmx)
+alter vl_tr acmag = 0
+alter il_tr acmag = 1
+ac dec 20 100k 50g
+let iy = i(vl_tr)
+let ti = iy/(1 - iy)
+let t_replica = (ac11.tv*ti - 1)/(ac11.tv + ti + 2)
+alter il_tr acmag = 0
+let mag = abs(t_replica)
+let ph = 180/pi*cph(t_replica)
+let ugf_replica = -1
+let ph_replica = 999
+meas ac ugf_replica when mag=1 fall=1
+meas ac ph_replica find ph at=ugf_replica
+let pm_replica_deg = 180 + ph_replica
+if ugf_replica < 0 | ph_replica = 999
+  echo "replica: no unity-gain crossing found"
+  let pm_replica_deg = -999
+end
+let dc_replica = db(mag[0])
+let ugf_replica_mhz = ugf_replica/1e6
+echo "replica: loop gain $&dc_replica dB at 100 kHz, unity gain at $&ugf_replica_mhz MHz"
+echo "pm_replica_deg = $&pm_replica_deg"
+set pm_this = $&pm_replica_deg
+if $pm_this < $pm_local
+  set pm_local = $pm_this
+end
+
+* cascode regulation of the shared OTA
+alter vl_tg acmag = 1
+ac dec 20 100k 50g
+let tv = -v(l_gbp)/v(l_gbpx)
+alter vl_tg acmag = 0
+alter il_tg acmag = 1
+ac dec 20 100k 50g
+let iy = i(vl_tg)
+let ti = iy/(1 - iy)
+let t_reg_shared = (ac13.tv*ti - 1)/(ac13.tv + ti + 2)
+alter il_tg acmag = 0
+let mag = abs(t_reg_shared)
+let ph = 180/pi*cph(t_reg_shared)
+let ugf_reg_shared = -1
+let ph_reg_shared = 999
+meas ac ugf_reg_shared when mag=1 fall=1
+meas ac ph_reg_shared find ph at=ugf_reg_shared
+let pm_reg_shared_deg = 180 + ph_reg_shared
+if ugf_reg_shared < 0 | ph_reg_shared = 999
+  echo "reg_shared: no unity-gain crossing found"
+  let pm_reg_shared_deg = -999
+end
+let dc_reg_shared = db(mag[0])
+let ugf_reg_shared_mhz = ugf_reg_shared/1e6
+echo "reg_shared: loop gain $&dc_reg_shared dB at 100 kHz, unity gain at $&ugf_reg_shared_mhz MHz"
+echo "pm_reg_shared_deg = $&pm_reg_shared_deg"
+set pm_this = $&pm_reg_shared_deg
+if $pm_this < $pm_local
+  set pm_local = $pm_this
+end
+
+* cascode regulation of the adder
+alter vl_ta acmag = 1
+ac dec 20 100k 50g
+let tv = -v(l_gfn)/v(l_gfnx)
+alter vl_ta acmag = 0
+alter il_ta acmag = 1
+ac dec 20 100k 50g
+let iy = i(vl_ta)
+let ti = iy/(1 - iy)
+let t_reg_adder = (ac15.tv*ti - 1)/(ac15.tv + ti + 2)
+alter il_ta acmag = 0
+let mag = abs(t_reg_adder)
+let ph = 180/pi*cph(t_reg_adder)
+let ugf_reg_adder = -1
+let ph_reg_adder = 999
+meas ac ugf_reg_adder when mag=1 fall=1
+meas ac ph_reg_adder find ph at=ugf_reg_adder
+let pm_reg_adder_deg = 180 + ph_reg_adder
+if ugf_reg_adder < 0 | ph_reg_adder = 999
+  echo "reg_adder: no unity-gain crossing found"
+  let pm_reg_adder_deg = -999
+end
+let dc_reg_adder = db(mag[0])
+let ugf_reg_adder_mhz = ugf_reg_adder/1e6
+echo "reg_adder: loop gain $&dc_reg_adder dB at 100 kHz, unity gain at $&ugf_reg_adder_mhz MHz"
+echo "pm_reg_adder_deg = $&pm_reg_adder_deg"
+set pm_this = $&pm_reg_adder_deg
+if $pm_this < $pm_local
+  set pm_local = $pm_this
+end
+
+echo "pm_local_min_deg = $pm_local"
 .endc
 .end

@@ -1,49 +1,48 @@
 * gopshare bias generator
 
 .subckt biasgen ibias pd pdb vcmi iadd vbp vbpc vbn vbcm vdda vssa
+* The generator brings out the gate of the replica's CMFB sink, so that the stability
+* bench can break the replica loop.
+xgen ibias pd pdb vcmi iadd vbp vbpc vbn vbcm vbcm vdda vssa biasgen_core
+.ends biasgen
+
+.subckt biasgen_core ibias pd pdb vcmi iadd vbp vbpc vbn vbcm vbcmg vdda vssa
 
 * input diode, 10 uA from the ibias pin
 * Transmission gate, because an NMOS alone with its source at 0.5 V is nearly off at ss_cold.
 xmsin ibias pdb nd vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmsip ibias pd nd vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* diode: one 2u/1u finger of the OTA sinks, 5 uA/um, gm/ID 10 (own sweep)
-xmd0 nd nd vssa vssa sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* diode: one 4u/1u unit of the OTA sinks, 2.5 uA/um, gm/ID 12 at tt (gm/ID tables, L=1u)
+xmd0 nd nd vssa vssa sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * sinks, same unit as the diode
-xmk1 pd1 nd vssa vssa sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmk2 pc1 nd vssa vssa sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmk1 pd1 nd vssa vssa sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * adder current, saturated down to about 0.2 V
-xmadd iadd nd vssa vssa sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmadd iadd nd vssa vssa sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
-* PMOS source diode: one 5u/0.5u finger of the OTA sources, gm/ID 11 at 10 uA (own sweep)
+* PMOS source diode: one 5u/0.5u finger of the OTA tail, gm/ID 11 at 10 uA (gm/ID tables, L=0.5u)
 xmpd pd1 pd1 vdda vdda sg13_lv_pmos w=5u l=0.5u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 
-* PMOS cascode bias
-* Replica of the OTA cascode at 1/16 of its current on 18 kohm, so that the
-* top sources keep 0.18 V across them.
-xrp vdda pc2 vssa rppd w=1u l=69u
-xmpc pc1 pc1 pc2 vdda sg13_lv_pmos w=9u l=0.5u as=2.7p ad=2.7p ps=18.6u pd=18.6u
-
 * CMFB reference
-* One sixteenth of one OTA half, with its output tied to the sink gates. The
-* gate voltage that balances the half at vcm is then the reference that the SC
-* CMFB stores, so the output common mode does not depend on mirror errors.
+* One sixteenth of one OTA half, with its output tied to the gate of its CMFB sink. The
+* gate voltage that balances the half is then the reference that the SC CMFB stores, so
+* the output common mode does not depend on mirror errors. Every device has the length
+* and current density of its copy in the OTA. The cascode is left out, because the
+* output then sits near the sinks' own drain voltage (the OTA's folding node), and a
+* cascode with 10 mV across it took the replica 12 to 27 mV away from the OTA.
 xmrt rt pd1 vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2 as=3p ad=3p ps=20.6u pd=20.6u
-xmri rf vcmi rt rt sg13_lv_pmos w=9.4u l=0.25u as=2.82p ad=2.82p ps=19.4u pd=19.4u
-xmrs rs pd1 vdda vdda sg13_lv_pmos w=5u l=0.5u as=1.5p ad=1.5p ps=10.6u pd=10.6u
-xmrpc vbcm pc1 rs vdda sg13_lv_pmos w=9u l=0.5u as=2.7p ad=2.7p ps=18.6u pd=18.6u
-xmrnc vbcm rg rf vssa sg13_lv_nmos w=1.7u l=0.5u as=0.51p ad=0.51p ps=3.9u pd=3.9u
-xmrg rg rf vssa vssa sg13_lv_nmos w=8u l=1u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmrgl rg pd1 vdda vdda sg13_lv_pmos w=2.5u l=0.5u as=0.75p ad=0.75p ps=5.6u pd=5.6u
-xmrbf rf nd vssa vssa sg13_lv_nmos w=4u l=1u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmrbc rf vbcm vssa vssa sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmri vbcm vcmi rt rt sg13_lv_pmos w=10u l=0.25u as=3p ad=3p ps=20.6u pd=20.6u
+xmrs vbcm pd1 vdda vdda sg13_lv_pmos w=4.5u l=1.5u as=1.35p ad=1.35p ps=10.2u pd=10.2u
+xmrbf vbcm nd vssa vssa sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmrbc vbcm vbcmg vssa vssa sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xcbcm vbcm vssa cap_cmim w=10u l=10u
 
 * line filters
 * Each OTA line is separated from its diode by 20 kohm so that kickback from the
 * switched core does not reach the mirrors. The filters are bypassed while fast is high.
 xfbp pd1 vbp vssa rppd w=1u l=77u
-xfbpc pc1 vbpc vssa rppd w=1u l=77u
+* vbpc is unused by the OTA, whose loads need no cascode bias, and only follows vbp
+xfbpc pd1 vbpc vssa rppd w=1u l=77u
 xfbn nd vbn vssa rppd w=1u l=77u
 
 * fast-charge bypass
@@ -51,12 +50,10 @@ xfbn nd vbn vssa rppd w=1u l=77u
 * 20 uA instead of 10 uA, so that the 2 pF of the OTA source gates slews in
 * about 50 ns. More would overshoot by more than the line recovers in the
 * rest of the wake-up.
-xmk1f k1f nd vssa vssa sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmk1f k1f nd vssa vssa sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xsk1f pd1 fast k1f vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsbpn pd1 fast vbp vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsbpp pd1 fastb vbp vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsbcn pc1 fast vbpc vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsbcp pc1 fastb vbpc vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsnn nd fast vbn vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsnp nd fastb vbn vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
@@ -80,7 +77,6 @@ xmznd nd pd vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmzbcm vbcm pd vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmzbn vbn pd vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmzbp vbp pdb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmzbpc vbpc pdb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * vcmi divider, 4 x 6 kohm, 50 uA at 1.2 V
 * The integrator and adder resets draw charge from vcmi every period. With 4 x 30 kohm
@@ -111,4 +107,4 @@ xw5 vcmi vssa cparasitic c=30f
 xw6 iadd vssa cparasitic c=20f
 xw7 ibias vssa cparasitic c=10f
 
-.ends biasgen
+.ends biasgen_core

@@ -4,7 +4,7 @@
 
 * sense capacitors
 * Every capacitor is 7.2u x 7.2u, about 80 fF. With one bank on the outputs the
-* attenuation to cmc is about 0.4 against the 0.5 pF of the sink gates.
+* attenuation to cmc is about 0.25 against the 0.9 pF of the sink gates.
 xccp outp cmc cap_cmim w=7.2u l=7.2u
 xccn outn cmc cap_cmim w=7.2u l=7.2u
 
@@ -40,21 +40,19 @@ xrb2p bn phb vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrb3n cbm phbb refc vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xrb3p cbm phb refc vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* precharge references
-* vbcm is off in power-down, so the control-side reference is switched to vcm
-* and the outputs and cmc are held at vcm. Every capacitor then sits at 0 V
-* against its operating vcm - vbcm (0.12 to 0.18 V), and the banks remove the
-* rest within a few periods of release.
+* power-down state
+* vbcm needs IBIAS, which is off, so the control-side plates go to vssa and the
+* output-side plates to vcm: every capacitor holds vcm against its operating
+* vcm - vbcm (0.2 to 0.3 V), and each bank refresh after release halves the rest.
+* cmc at vssa keeps the CMFB sinks off, so vcm has no path to ground.
 xsr1n vbcm pdb refc vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xsr1p vbcm pd refc vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsr2n vcm pd refc vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xsr2p vcm pdb refc vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsr2 refc pd vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xzpn outp pd vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xzpp outp pdb vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xznn outn pd vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xznp outn pdb vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xzcn cmc pd vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xzcp cmc pdb vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xzc cmc pd vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * wire loads
 xw1 cmc vssa cparasitic c=5f

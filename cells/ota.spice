@@ -1,44 +1,56 @@
 * gopshare shared folded-cascode OTA
 
 .subckt ota inp inn outp outn cmc vbp vbpc vbn vdda vssa
+* The amplifier brings out both ends of each cascode gate line, so that the stability
+* bench can break the regulation loops. vbpc is not used, because the loads have no cascode.
+xamp inp inn outp outn cmc vbp vbn gbp gbp gbn gbn vdda vssa ota_amp
+.ends ota
+
+.subckt ota_amp inp inn outp outn cmc vbp vbn gbp gbpc gbn gbnc vdda vssa
 
 * tail, 640 uA: 64 fingers of the 5u/0.5u bias unit
 xmtail tail vbp vdda vdda sg13_lv_pmos w=320u l=0.5u ng=64 as=96p ad=96p ps=640.6u pd=640.6u
 
-* input pair, 320 uA each: gm/ID 14 at L=0.25u, gm 4.6 mS tt, 3.8 mS ss_hot (own sweep)
+* input pair, 320 uA each
+* gm/ID 14 at L=0.25u, 4.6 mS at tt and 3.8 mS at ss_hot (gm/ID tables, L=0.2u and 0.3u).
 * Bulk tied to the tail node to lower |vth|, because the pair must fit under vcmi.
 xmin1 foldn inp tail tail sg13_lv_pmos w=150u l=0.25u ng=15 as=45p ad=45p ps=300.6u pd=300.6u
 xmin2 foldp inn tail tail sg13_lv_pmos w=150u l=0.25u ng=15 as=45p ad=45p ps=300.6u pd=300.6u
 
-* folding sinks, 480 uA each: 2u/1u fingers at 5 uA/um (gm/ID 10, own sweep)
-* Two thirds from vbn and one third from the CMFB, to keep the cmc load small.
-xmbfp foldp vbn vssa vssa sg13_lv_nmos w=64u l=1u ng=32 as=19.2p ad=19.2p ps=128.6u pd=128.6u
-xmbfn foldn vbn vssa vssa sg13_lv_nmos w=64u l=1u ng=32 as=19.2p ad=19.2p ps=128.6u pd=128.6u
-xmbcp foldp cmc vssa vssa sg13_lv_nmos w=32u l=1u ng=16 as=9.6p ad=9.6p ps=64.6u pd=64.6u
-xmbcn foldn cmc vssa vssa sg13_lv_nmos w=32u l=1u ng=16 as=9.6p ad=9.6p ps=64.6u pd=64.6u
+* folding sinks, 390 to 480 uA each at 2.5 to 2.7 uA/um and L=1u
+* gm/ID 11 to 13 (gm/ID tables, L=1u), so that VDSAT stays near 0.19 V at ff_hot.
+* 320 uA comes from vbn in 4 um fingers, the diode's own finger, so that the split
+* holds at every corner. The CMFB sinks carry the rest (70 to 160 uA).
+xmbfp foldp vbn vssa vssa sg13_lv_nmos w=128u l=1u ng=32 as=38.4p ad=38.4p ps=256.6u pd=256.6u
+xmbfn foldn vbn vssa vssa sg13_lv_nmos w=128u l=1u ng=32 as=38.4p ad=38.4p ps=256.6u pd=256.6u
+xmbcp foldp cmc vssa vssa sg13_lv_nmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=128.6u pd=128.6u
+xmbcn foldn cmc vssa vssa sg13_lv_nmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=128.6u pd=128.6u
 
-* NMOS cascodes, 160 uA: gm/ID 12 at L=0.5u, regulated
-xmncp outp gbp foldp vssa sg13_lv_nmos w=27u l=0.5u ng=3 as=8.1p ad=8.1p ps=54.6u pd=54.6u
-xmncn outn gbn foldn vssa sg13_lv_nmos w=27u l=0.5u ng=3 as=8.1p ad=8.1p ps=54.6u pd=54.6u
+* NMOS cascodes, 70 uA at 0.9 uA/um, gm/ID 19 to 21 (gm/ID tables, L=0.5u), regulated
+* Weak inversion keeps VDSAT near 0.1 V, so that the cascode stays saturated with the
+* folding node raised and the output at vcm - 75 mV.
+xmncp outp gbpc foldp vssa sg13_lv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=160.6u pd=160.6u
+xmncn outn gbnc foldn vssa sg13_lv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=160.6u pd=160.6u
 
 * cascode regulation
-* A common-source NMOS at 40 uA near weak inversion drives each cascode gate.
-* Its gate-source voltage sets the folding node (0.22 V ff_hot to 0.34 V
-* ss_cold), and its gain multiplies the output resistance of the NMOS side.
-* 40 uA keeps the regulation loop well above the OTA's unity-gain frequency at
-* ss_cold, where 5 uA cost 20 degrees of phase margin.
-xmgp gbp foldp vssa vssa sg13_lv_nmos w=64u l=1u ng=8 as=19.2p ad=19.2p ps=128.6u pd=128.6u
-xmgn gbn foldn vssa vssa sg13_lv_nmos w=64u l=1u ng=8 as=19.2p ad=19.2p ps=128.6u pd=128.6u
+* A common-source NMOS at 40 uA drives each cascode gate, and its gate-source voltage
+* sets the folding node (0.25 V ff_hot to 0.39 V ss_cold). The width is trimmed to 1 um
+* steps: 24 um left the cascode 48 mV at ss_cold and 27 um left the sinks 45 mV at
+* ff_hot. 40 uA keeps the regulation loop well above the OTA's unity-gain frequency.
+xmgp gbp foldp vssa vssa sg13_lv_nmos w=25u l=1u ng=4 as=7.5p ad=7.5p ps=50.6u pd=50.6u
+xmgn gbn foldn vssa vssa sg13_lv_nmos w=25u l=1u ng=4 as=7.5p ad=7.5p ps=50.6u pd=50.6u
+xcgp gbp vssa cap_cmim w=14u l=14u
+xcgn gbn vssa cap_cmim w=14u l=14u
 xmglp gbp vbp vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
 xmgln gbn vbp vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
 
-* PMOS cascodes, 160 uA: gm/ID 14 at L=0.5u, for headroom at 1.08 V
-xmpcp outp vbpc topp vdda sg13_lv_pmos w=144u l=0.5u ng=16 as=43.2p ad=43.2p ps=288.6u pd=288.6u
-xmpcn outn vbpc topn vdda sg13_lv_pmos w=144u l=0.5u ng=16 as=43.2p ad=43.2p ps=288.6u pd=288.6u
-
-* PMOS sources, 160 uA: 16 fingers of the bias unit
-xmptp topp vbp vdda vdda sg13_lv_pmos w=80u l=0.5u ng=16 as=24p ad=24p ps=160.6u pd=160.6u
-xmptn topn vbp vdda vdda sg13_lv_pmos w=80u l=0.5u ng=16 as=24p ad=24p ps=160.6u pd=160.6u
+* PMOS loads, 70 uA, long channel in place of a cascode pair
+* At 1.08 V the highest output (vcm + 75 mV) leaves 0.405 V above it, and two saturated
+* PMOS need at least 2 x 0.137 V of VDSAT at 105 C plus their margins, so one long device
+* takes the whole drop. gm/gds 170 at gm/ID 10 (gm/ID tables, L=1u and 2u) gives the
+* gain, and 70 uA rather than 160 uA raises it by 4 dB.
+xmptp outp vbp vdda vdda sg13_lv_pmos w=72u l=1.5u ng=16 as=21.6p ad=21.6p ps=144.6u pd=144.6u
+xmptn outn vbp vdda vdda sg13_lv_pmos w=72u l=1.5u ng=16 as=21.6p ad=21.6p ps=144.6u pd=144.6u
 
 * wire loads
 xw1 tail vssa cparasitic c=10f
@@ -48,4 +60,4 @@ xw4 cmc vssa cparasitic c=5f
 xw5 gbp vssa cparasitic c=3f
 xw6 gbn vssa cparasitic c=3f
 
-.ends ota
+.ends ota_amp
