@@ -14,8 +14,8 @@ xmtail tail vbp vdda vdda sg13_lv_pmos w=320u l=0.5u ng=64 as=96p ad=96p ps=640.
 * input pair, 320 uA each
 * gm/ID 14 at L=0.25u, 4.6 mS at tt and 3.8 mS at ss_hot (gm/ID tables, L=0.2u and 0.3u).
 * Bulk tied to the tail node to lower |vth|, because the pair must fit under vcmi.
-xmin1 foldn inp tail tail sg13_lv_pmos w=150u l=0.25u ng=15 as=45p ad=45p ps=300.6u pd=300.6u
-xmin2 foldp inn tail tail sg13_lv_pmos w=150u l=0.25u ng=15 as=45p ad=45p ps=300.6u pd=300.6u
+xmin1 foldn inp tail tail sg13_lv_pmos w=100u l=0.25u ng=10 as=30p ad=30p ps=200.6u pd=200.6u
+xmin2 foldp inn tail tail sg13_lv_pmos w=100u l=0.25u ng=10 as=30p ad=30p ps=200.6u pd=200.6u
 
 * folding sinks, 390 to 480 uA each at 2.5 to 2.7 uA/um and L=1u
 * gm/ID 11 to 13 (gm/ID tables, L=1u), so that VDSAT stays near 0.19 V at ff_hot.
@@ -23,14 +23,14 @@ xmin2 foldp inn tail tail sg13_lv_pmos w=150u l=0.25u ng=15 as=45p ad=45p ps=300
 * holds at every corner. The CMFB sinks carry the rest (70 to 160 uA).
 xmbfp foldp vbn vssa vssa sg13_lv_nmos w=128u l=1u ng=32 as=38.4p ad=38.4p ps=256.6u pd=256.6u
 xmbfn foldn vbn vssa vssa sg13_lv_nmos w=128u l=1u ng=32 as=38.4p ad=38.4p ps=256.6u pd=256.6u
-xmbcp foldp cmc vssa vssa sg13_lv_nmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=128.6u pd=128.6u
-xmbcn foldn cmc vssa vssa sg13_lv_nmos w=64u l=1u ng=16 as=19.2p ad=19.2p ps=128.6u pd=128.6u
+xmbcp foldp cmc vssa vssa sg13_lv_nmos w=80u l=1u ng=16 as=24p ad=24p ps=160.6u pd=160.6u
+xmbcn foldn cmc vssa vssa sg13_lv_nmos w=80u l=1u ng=16 as=24p ad=24p ps=160.6u pd=160.6u
 
 * NMOS cascodes, 70 uA at 0.9 uA/um, gm/ID 19 to 21 (gm/ID tables, L=0.5u), regulated
 * Weak inversion keeps VDSAT near 0.1 V, so that the cascode stays saturated with the
 * folding node raised and the output at vcm - 75 mV.
-xmncp outp gbpc foldp vssa sg13_lv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=160.6u pd=160.6u
-xmncn outn gbnc foldn vssa sg13_lv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=160.6u pd=160.6u
+xmncp outp gbpc foldp vssa sg13_lv_nmos w=120u l=0.5u ng=8 as=36p ad=36p ps=240.6u pd=240.6u
+xmncn outn gbnc foldn vssa sg13_lv_nmos w=120u l=0.5u ng=8 as=36p ad=36p ps=240.6u pd=240.6u
 
 * cascode regulation
 * A common-source NMOS at 40 uA drives each cascode gate, and its gate-source voltage
@@ -39,8 +39,8 @@ xmncn outn gbnc foldn vssa sg13_lv_nmos w=80u l=0.5u ng=8 as=24p ad=24p ps=160.6
 * ff_hot. 40 uA keeps the regulation loop well above the OTA's unity-gain frequency.
 xmgp gbp foldp vssa vssa sg13_lv_nmos w=25u l=1u ng=4 as=7.5p ad=7.5p ps=50.6u pd=50.6u
 xmgn gbn foldn vssa vssa sg13_lv_nmos w=25u l=1u ng=4 as=7.5p ad=7.5p ps=50.6u pd=50.6u
-xcgp gbp vssa cap_cmim w=14u l=14u
-xcgn gbn vssa cap_cmim w=14u l=14u
+xcgp gbp vssa cap_cmim w=10u l=10u
+xcgn gbn vssa cap_cmim w=10u l=10u
 xmglp gbp vbp vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
 xmgln gbn vbp vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
 
@@ -49,8 +49,8 @@ xmgln gbn vbp vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=40.6u pd=4
 * PMOS need at least 2 x 0.137 V of VDSAT at 105 C plus their margins, so one long device
 * takes the whole drop. gm/gds 170 at gm/ID 10 (gm/ID tables, L=1u and 2u) gives the
 * gain, and 70 uA rather than 160 uA raises it by 4 dB.
-xmptp outp vbp vdda vdda sg13_lv_pmos w=72u l=1.5u ng=16 as=21.6p ad=21.6p ps=144.6u pd=144.6u
-xmptn outn vbp vdda vdda sg13_lv_pmos w=72u l=1.5u ng=16 as=21.6p ad=21.6p ps=144.6u pd=144.6u
+xmptp outp vbp vdda vdda sg13_lv_pmos w=140u l=2u ng=16 as=42p ad=42p ps=280.6u pd=280.6u
+xmptn outn vbp vdda vdda sg13_lv_pmos w=140u l=2u ng=16 as=42p ad=42p ps=280.6u pd=280.6u
 
 * wire loads
 xw1 tail vssa cparasitic c=10f
