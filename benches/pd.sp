@@ -101,11 +101,22 @@ meas tran irefp avg i(vrefp) from=$&t_from to=$&t_end
 meas tran irefn avg i(vrefn) from=$&t_from to=$&t_end
 meas tran ivcm avg i(vcm) from=$&t_from to=$&t_end
 let clock_to_pd_ns = (t_pd_a - t_last_clock)*1e9
-let vdda_ua = -ivdda*1e6
-let ibias_ua = iibias*1e6
-let refs_ua = -(irefp+irefn+ivcm)*1e6
-let pd_current_ua = vdda_ua + ibias_ua
-print clock_to_pd_ns vdda_ua ibias_ua refs_ua
+if clock_to_pd_ns < 0
+  echo "the clock did not stop before power-down"
+  let clock_to_pd_ns = -999
+end
+
+* current drawn from each pin, counted by its size whatever its sign
+let vdda_ua = abs(ivdda)*1e6
+let ibias_ua = abs(iibias)*1e6
+let vrefp_ua = abs(irefp)*1e6
+let vrefn_ua = abs(irefn)*1e6
+let vcm_ua = abs(ivcm)*1e6
+let pd_current_ua = vdda_ua + ibias_ua + vrefp_ua + vrefn_ua + vcm_ua
+if clock_to_pd_ns < 0
+  let pd_current_ua = 999
+end
+print clock_to_pd_ns vdda_ua ibias_ua vrefp_ua vrefn_ua vcm_ua
 print pd_current_ua
 rusage all
 .endc
