@@ -9,13 +9,17 @@ gopshare start-up from a supply ramp
 .include ../cells/drivers.spice
 
 * Every capacitor starts uncharged. The supplies, vcm and the bias source ramp together
-* while PD is held, and PD is released in slot s of CLK's count, a fraction f past its edge.
+* while PD is held. The PD pin falls a fraction frel past edge k0 - 3, the synchronizer
+* releases pd_a on edge k0 - 1 and the first period starts on edge k0, as in the logic.
 * Edge k of CLK rises at tclk + k*slot.
-.param slot=1.5625n tclk=1.78125n
+.param slot=1.5625n tclk=1.78125n td=80p edge=30p
 .param ramp=200n
-.param s1=4 f1=0.6 r1={floor((ramp+100n-tclk)/slot)+s1}
-.param last=80
-.param tstop={tclk+(r1+3+16*last)*slot}
+.param frel=0.9 npost=44
+.param k0={16*ceil((ramp+100n)/(16*slot))}
+.param trel={tclk+(k0-3+frel)*slot}
+.param tpda={tclk+(k0-1)*slot+td}
+.param ten={tclk+k0*slot+td}
+.param tstop={tclk+(k0+16*npost)*slot}
 
 * supplies, one probe for each block's connection
 vdda vdda_s 0 pwl(0 0 {ramp} {vdd})
@@ -45,31 +49,38 @@ vibias ibias_s ibias 0
 rinp vcm up 1k
 rinn vcm un 1k
 
-* clock, reset and power-down with real edges
-vclk clk_s 0 pulse(0 {vddd} {tclk} 50p 50p {slot/2-50p} {slot})
-rclk clk_s clk 50
-cclk clk 0 20f
-vrst rst_n 0 pwl(0 0 1n 0 1.05n {vddd})
-vpd pd_pin 0 pwl(0 {vddd} {tclk+(r1+f1)*slot} {vddd} {tclk+(r1+f1)*slot+50p} 0)
-vcmpp cmp_p 0 0
-vcmpn cmp_n 0 0
-vcmpr cmp_rdy 0 0
+* PD pin, the synchronized pd_a line and the gates of the phase lines
+vpd pd_pin 0 pwl(0 {vddd} {trel} {vddd} {trel+50p} 0)
+vpda l_pd 0 pwl(0 {vddd} {tpda} {vddd} {tpda+edge} 0)
+ven en 0 pwl(0 0 {ten-edge/2} 0 {ten+edge/2} 1)
+* integrators held in reset for the first 8 periods after release
+venz enz 0 pwl(0 0 {ten-edge/2} 0 {ten+edge/2} 1 {ten+128*slot} 1 {ten+128*slot+edge} 0)
 
-* logic in d_cosim, pin order as in rtl/cosim_wrap.sv
-aindig [clk rst_n pd_pin cmp_p cmp_n cmp_rdy] [dclk drst_n dpd dcmp_p dcmp_n dcmp_rdy] to_digital
-alogic [dclk drst_n dpd dcmp_p dcmp_n dcmp_rdy]
-+ [drst dtrk di2 dadd dca2 di1 dcmpclk dup2 dup1 dup0 ddn2 ddn1 ddn0 ddaco
-+ ddac14 ddac13 ddac12 ddac11 ddac10 ddac9 ddac8 ddac7 ddac6 ddac5 ddac4 ddac3 ddac2 ddac1 ddac0
-+ dcode3 dcode2 dcode1 dcode0 dpd_a dcut] logic
-aoutan [drst dtrk di2 dadd dca2 di1 dcmpclk dpd_a] [l_rst l_trk l_i2 l_add l_ca2 l_i1 l_cmpclk l_pd] to_analog
-.model logic d_cosim simulation="$ROOT/build/cosim/cosim_wrap.so" delay=50p
-.model to_digital adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
-.model to_analog dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise=30p t_fall=30p
+* phase lines at the logic's timing
+* Each line leaves the logic one output delay (td) after its CLK edge, with the
+* bridges' 30 ps edges, and en gates them as the logic does: all low from the
+* moment PD is asserted, running again from slot 0 of the first period after release.
+vp_rst p_rst 0 pulse(0 {vddd} {tclk+td} {edge} {edge} {slot-edge} {8*slot})
+vp_trk p_trk 0 pulse(0 {vddd} {tclk+td} {edge} {edge} {2*slot-edge} {16*slot})
+vp_i2 p_i2 0 pulse(0 {vddd} {tclk+slot+td} {edge} {edge} {7*slot-edge} {16*slot})
+vp_add p_add 0 pulse(0 {vddd} {tclk+2*slot+td} {edge} {edge} {2*slot-edge} {16*slot})
+vp_ca2 p_ca2 0 pulse(0 {vddd} {tclk+4*slot+td} {edge} {edge} {4*slot-edge} {16*slot})
+vp_i1 p_i1 0 pulse(0 {vddd} {tclk+9*slot+td} {edge} {edge} {7*slot-edge} {16*slot})
+bl_rst l_rst 0 v = v(p_rst)*v(en)
+bl_trk l_trk 0 v = v(p_trk)*v(en)
+bl_i2 l_i2 0 v = v(p_i2)*v(en)
+bl_add l_add 0 v = v(p_add)*v(en)
+bl_ca2 l_ca2 0 v = v(p_ca2)*v(en)
+bl_i1 l_i1 0 v = v(p_i1)*v(en)
+bl_zi1 l_zi1 0 v = v(p_trk)*v(enz)
+bl_zi2 l_zi2 0 v = v(p_i1)*v(enz)
+vcmpclk l_cmpclk 0 0
 
-* phase drivers; the comparator clock drives the comparator's gates
+* phase and reset-line drivers; the comparator clock drives the comparator's gates
 xph l_rst l_trk l_i2 l_add l_ca2 l_i1 l_cmpclk l_pd
 + ph_rst ph_rstb ph_trk ph_trkb ph_trkd ph_trkdb ph_i2 ph_i2b ph_add ph_addb ph_addd ph_adddb
 + ph_ca2 ph_ca2b ph_i1 ph_i1b ph_i1d ph_i1db cmp_clk pd pdb vdda 0 drvphase
+xzero l_zi1 l_zi2 zi1 zi1b zi2 zi2b vdda 0 drvzero
 xcclk cmp_clk 0 cap_cmim w=3.6u l=3.6u
 
 * bias generator, shared core with its integrator networks, adder
@@ -79,8 +90,8 @@ xbias ibias pd pdb vcmi iadd_b vbp vbpc vbn vbcm bias_dd bias_ss biasgen
 viadd iadd_b iadd 0
 xcore s1p s1n x1p x1n s2p s2n x2p x2n vcmi vcm ph_i1 ph_i1b ph_i2 ph_i2b ph_rst ph_rstb
 + pd pdb vbp vbpc vbn vbcm core_dd core_ss core
-xint1 up un s1p s1n x1p x1n vcm vcmi ph_trk ph_i1 ph_i1b 0 vdda vdda 0 int1
-xint2 x1p x1n s2p s2n x2p x2n x2op x2on vcm vcmi ph_i1 ph_i1d ph_i1db ph_i2 ph_i2b 0 vdda vdda 0 int2
+xint1 up un s1p s1n x1p x1n vcm vcmi ph_trk ph_i1 ph_i1b zi1 zi1b vdda 0 int1
+xint2 x1p x1n s2p s2n x2p x2n x2op x2on vcm vcmi ph_i1 ph_i1d ph_i1db ph_i2 ph_i2b zi2 zi2b vdda 0 int2
 xadder up un x1p x1n x2p x2n ap an vcm vcmi iadd
 + ph_trkd ph_trkdb ph_ca2 ph_ca2b ph_i1 ph_i1b ph_add ph_addb ph_addd ph_adddb pd pdb add_dd add_ss adder
 
@@ -98,8 +109,9 @@ xcdn an 0 cap_cmim w=13.5u l=13.5u
 set num_threads=1
 save v(pd_pin) v(ph_trk) v(ph_i1) v(ph_i2) v(ph_add) v(xcore.outp) v(xcore.outn) v(ap) v(an) v(vcm)
 + i(vbdd) i(vbss) i(viadd) i(vcdd) i(vcss) i(vadd) i(vass) i(vibias)
-tran 0.1n $&tstop 0 0.25n uic
-echo "start-up run done"
+echo "startup: transient to $&tstop s"
+tran 0.1n $&tstop 0 0.5n uic
+echo "startup run done"
 wrdata startup_data v(pd_pin) v(ph_trk) v(ph_i1) v(ph_i2) v(ph_add) v(xcore.outp) v(xcore.outn) v(ap) v(an) v(vcm)
 + i(vbdd) i(vbss) i(viadd) i(vcdd) i(vcss) i(vadd) i(vass) i(vibias)
 rusage all

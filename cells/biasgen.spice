@@ -34,13 +34,13 @@ xmrt rt pd1 vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2 as=3p ad=3p ps=20.6u pd=20.
 xmri vbcm vcmi rt rt sg13_lv_pmos w=10u l=0.25u as=3p ad=3p ps=20.6u pd=20.6u
 xmrs vbcm pd1 vdda vdda sg13_lv_pmos w=8.75u l=2u as=2.63p ad=2.63p ps=18.1u pd=18.1u
 xmrbf vbcm nd vssa vssa sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmrbc vbcm vbcmg vssa vssa sg13_lv_nmos w=4.5u l=1u as=1.35p ad=1.35p ps=9.6u pd=9.6u
+xmrbc vbcm vbcmg vssa vssa sg13_lv_nmos w=2.25u l=0.5u as=0.68p ad=0.68p ps=5.1u pd=5.1u
 xcbcm vbcm vssa cap_cmim w=10u l=10u
 
 * line filters
 * Each OTA line is separated from its diode by 20 kohm so that kickback from the
 * switched core does not reach the mirrors. The filters are bypassed while fast is high.
-xfbp pd1 vbp vssa rppd w=1u l=77u
+xfbp pd1 vbp vssa rppd w=1u l=19u
 * vbpc is unused by the OTA, whose loads need no cascode bias, and only follows vbp
 xfbpc pd1 vbpc vssa rppd w=1u l=77u
 xfbn nd vbn vssa rppd w=1u l=77u

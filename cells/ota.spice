@@ -23,8 +23,8 @@ xmin2 foldp inn tail tail sg13_lv_pmos w=100u l=0.25u ng=10 as=30p ad=30p ps=200
 * holds at every corner. The CMFB sinks carry the rest (70 to 160 uA).
 xmbfp foldp vbn vssa vssa sg13_lv_nmos w=128u l=1u ng=32 as=38.4p ad=38.4p ps=256.6u pd=256.6u
 xmbfn foldn vbn vssa vssa sg13_lv_nmos w=128u l=1u ng=32 as=38.4p ad=38.4p ps=256.6u pd=256.6u
-xmbcp foldp cmc vssa vssa sg13_lv_nmos w=72u l=1u ng=16 as=21.6p ad=21.6p ps=144.6u pd=144.6u
-xmbcn foldn cmc vssa vssa sg13_lv_nmos w=72u l=1u ng=16 as=21.6p ad=21.6p ps=144.6u pd=144.6u
+xmbcp foldp cmc vssa vssa sg13_lv_nmos w=36u l=0.5u ng=16 as=10.8p ad=10.8p ps=72.6u pd=72.6u
+xmbcn foldn cmc vssa vssa sg13_lv_nmos w=36u l=0.5u ng=16 as=10.8p ad=10.8p ps=72.6u pd=72.6u
 
 * NMOS cascodes, 70 uA at 0.9 uA/um, gm/ID 19 to 21 (gm/ID tables, L=0.5u), regulated
 * Weak inversion keeps VDSAT near 0.1 V, so that the cascode stays saturated with the
