@@ -34,12 +34,14 @@ xmrt rt pd1 vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2 as=3p ad=3p ps=20.6u pd=20.
 xmri vbcm vcmi rt rt sg13_lv_pmos w=10u l=0.25u as=3p ad=3p ps=20.6u pd=20.6u
 xmrs vbcm pd1 vdda vdda sg13_lv_pmos w=8.75u l=2u as=2.63p ad=2.63p ps=18.1u pd=18.1u
 xmrbf vbcm nd vssa vssa sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmrbc vbcm vbcmg vssa vssa sg13_lv_nmos w=2.25u l=0.5u as=0.68p ad=0.68p ps=5.1u pd=5.1u
+xmrbc vbcm vbcmg vssa vssa sg13_lv_nmos w=4.5u l=1u as=1.35p ad=1.35p ps=9.6u pd=9.6u
 xcbcm vbcm vssa cap_cmim w=10u l=10u
 
 * line filters
-* Each OTA line is separated from its diode by 20 kohm so that kickback from the
-* switched core does not reach the mirrors. The filters are bypassed while fast is high.
+* Each OTA line is separated from its diode by rppd so that kickback from the switched
+* core does not reach the mirrors, and the filters are bypassed while fast is high.
+* vbp takes 5 kohm, because the long OTA loads put about 6 pF on it and 20 kohm left
+* the OTA current 10% low 0.5 us after release. vbn keeps 20 kohm on about 2 pF.
 xfbp pd1 vbp vssa rppd w=1u l=19u
 * vbpc is unused by the OTA, whose loads need no cascode bias, and only follows vbp
 xfbpc pd1 vbpc vssa rppd w=1u l=77u
@@ -47,9 +49,9 @@ xfbn nd vbn vssa rppd w=1u l=77u
 
 * fast-charge bypass
 * While fast is high the filters are shorted and the PMOS source diode draws
-* 20 uA instead of 10 uA, so that the 2 pF of the OTA source gates slews in
-* about 50 ns. More would overshoot by more than the line recovers in the
-* rest of the wake-up.
+* 20 uA instead of 10 uA, so that the vbp line slews most of the way in the
+* pulse. More would overshoot by more than the line recovers in the rest of
+* the wake-up.
 xmk1f k1f nd vssa vssa sg13_lv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xsk1f pd1 fast k1f vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsbpn pd1 fast vbp vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u

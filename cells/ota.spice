@@ -12,21 +12,22 @@ xamp inp inn outp outn cmc vbp vbn gbp gbp gbn gbn vdda vssa ota_amp
 xmtail tail vbp vdda vdda sg13_lv_pmos w=320u l=0.5u ng=64 as=96p ad=96p ps=640.6u pd=640.6u
 
 * input pair, 320 uA each
-* gm/ID 14 at L=0.25u, 4.6 mS at tt and 3.8 mS at ss_hot (gm/ID tables, L=0.2u and 0.3u).
-* Bulk tied to the tail node to lower |vth|, because the pair must fit under vcmi.
+* gm/ID 12.5 at L=0.25u and 3.2 uA/um (gm/ID tables, L=0.2u and 0.3u): 3.31 mS at ss_hot
+* and 4.1 mS at ss_cold. 150 um gave 4.8 mS at ss_cold and cost 6 degrees of phase margin
+* there. Bulk tied to the tail node to lower |vth|, because the pair must fit under vcmi.
 xmin1 foldn inp tail tail sg13_lv_pmos w=100u l=0.25u ng=10 as=30p ad=30p ps=200.6u pd=200.6u
 xmin2 foldp inn tail tail sg13_lv_pmos w=100u l=0.25u ng=10 as=30p ad=30p ps=200.6u pd=200.6u
 
-* folding sinks, 390 to 480 uA each at 2.5 to 2.7 uA/um and L=1u
+* folding sinks, 420 to 520 uA each at 2.2 to 2.6 uA/um and L=1u
 * gm/ID 11 to 13 (gm/ID tables, L=1u), so that VDSAT stays near 0.19 V at ff_hot.
 * 320 uA comes from vbn in 4 um fingers, the diode's own finger, so that the split
-* holds at every corner. The CMFB sinks carry the rest (70 to 160 uA).
+* holds at every corner. The CMFB sinks carry the rest (100 to 200 uA).
 xmbfp foldp vbn vssa vssa sg13_lv_nmos w=128u l=1u ng=32 as=38.4p ad=38.4p ps=256.6u pd=256.6u
 xmbfn foldn vbn vssa vssa sg13_lv_nmos w=128u l=1u ng=32 as=38.4p ad=38.4p ps=256.6u pd=256.6u
-xmbcp foldp cmc vssa vssa sg13_lv_nmos w=36u l=0.5u ng=16 as=10.8p ad=10.8p ps=72.6u pd=72.6u
-xmbcn foldn cmc vssa vssa sg13_lv_nmos w=36u l=0.5u ng=16 as=10.8p ad=10.8p ps=72.6u pd=72.6u
+xmbcp foldp cmc vssa vssa sg13_lv_nmos w=72u l=1u ng=16 as=21.6p ad=21.6p ps=144.6u pd=144.6u
+xmbcn foldn cmc vssa vssa sg13_lv_nmos w=72u l=1u ng=16 as=21.6p ad=21.6p ps=144.6u pd=144.6u
 
-* NMOS cascodes, 70 uA at 0.9 uA/um, gm/ID 19 to 21 (gm/ID tables, L=0.5u), regulated
+* NMOS cascodes, 100 uA at 0.8 uA/um, gm/ID 19 to 21 (gm/ID tables, L=0.5u), regulated
 * Weak inversion keeps VDSAT near 0.1 V, so that the cascode stays saturated with the
 * folding node raised and the output at vcm - 75 mV.
 xmncp outp gbpc foldp vssa sg13_lv_nmos w=120u l=0.5u ng=8 as=36p ad=36p ps=240.6u pd=240.6u
@@ -37,6 +38,8 @@ xmncn outn gbnc foldn vssa sg13_lv_nmos w=120u l=0.5u ng=8 as=36p ad=36p ps=240.
 * sets the folding node (0.25 V ff_hot to 0.39 V ss_cold). The width is trimmed to 1 um
 * steps: 24 um left the cascode 48 mV at ss_cold and 27 um left the sinks 45 mV at
 * ff_hot. 40 uA keeps the regulation loop well above the OTA's unity-gain frequency.
+* The 0.15 pF on each gate line holds the loop at 70 to 78 degrees, since without it
+* the fold node's pole left 13 degrees at tt.
 xmgp gbp foldp vssa vssa sg13_lv_nmos w=25u l=1u ng=4 as=7.5p ad=7.5p ps=50.6u pd=50.6u
 xmgn gbn foldn vssa vssa sg13_lv_nmos w=25u l=1u ng=4 as=7.5p ad=7.5p ps=50.6u pd=50.6u
 xcgp gbp vssa cap_cmim w=10u l=10u
@@ -44,11 +47,11 @@ xcgn gbn vssa cap_cmim w=10u l=10u
 xmglp gbp vbp vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
 xmgln gbn vbp vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
 
-* PMOS loads, 70 uA, long channel in place of a cascode pair
+* PMOS loads, 100 uA, long channel in place of a cascode pair
 * At 1.08 V the highest output (vcm + 75 mV) leaves 0.405 V above it, and two saturated
 * PMOS need at least 2 x 0.137 V of VDSAT at 105 C plus their margins, so one long device
-* takes the whole drop. gm/gds 170 at gm/ID 10 (gm/ID tables, L=1u and 2u) gives the
-* gain, and 70 uA rather than 160 uA raises it by 4 dB.
+* takes the whole drop. gm/gds 200 at gm/ID 9 (gm/ID tables, L=2u) gives the gain, and
+* 100 uA rather than 160 uA raises it by 4 dB. Less current cost phase margin at ss_cold.
 xmptp outp vbp vdda vdda sg13_lv_pmos w=140u l=2u ng=16 as=42p ad=42p ps=280.6u pd=280.6u
 xmptn outn vbp vdda vdda sg13_lv_pmos w=140u l=2u ng=16 as=42p ad=42p ps=280.6u pd=280.6u
 
