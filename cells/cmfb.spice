@@ -9,6 +9,9 @@ xccp outp cmc cap_cmim w=7.2u l=7.2u
 xccn outn cmc cap_cmim w=7.2u l=7.2u
 
 * bank A: on the outputs while pha is high, precharged otherwise
+* The control-side switches sit near vbcm (0.3 V), where a PMOS never conducts, so they
+* are NMOS alone. Their PMOS halves only added charge injection: the output common mode
+* read 4.5 mV lower at tt without them.
 xcap ap cam cap_cmim w=7.2u l=7.2u
 xcan an cam cap_cmim w=7.2u l=7.2u
 xsa1n outp pha ap vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -16,13 +19,11 @@ xsa1p outp phab ap vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6
 xsa2n outn pha an vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xsa2p outn phab an vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsa3n cmc pha cam vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xsa3p cmc phab cam vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xra1n ap phab vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xra1p ap pha vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xra2n an phab vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xra2p an pha vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xra3n cam phab refc vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xra3p cam pha refc vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * bank B: on the outputs while phb is high, precharged otherwise
 xcbp bp cbm cap_cmim w=7.2u l=7.2u
@@ -32,13 +33,11 @@ xsb1p outp phbb bp vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6
 xsb2n outn phb bn vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xsb2p outn phbb bn vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsb3n cmc phb cbm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xsb3p cmc phbb cbm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrb1n bp phbb vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xrb1p bp phb vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrb2n bn phbb vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xrb2p bn phb vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrb3n cbm phbb refc vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xrb3p cbm phb refc vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * power-down state
 * vbcm needs IBIAS, which is off, so the control-side plates go to vssa and the
