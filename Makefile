@@ -9,7 +9,7 @@ PROGRESS := build/loop_progress.txt
 
 include rtl/rtl.mk
 
-.PHONY: all deps tables sim overload headroom crossed test check clean
+.PHONY: all deps tables sim overload headroom wakeup-sweep crossed test check clean
 
 all: deps cosim
 
@@ -44,6 +44,13 @@ headroom: all
 	@for corner in tt ss_cold ss_hot ff_hot; do \
 	  signoff sim signoff/gopshare.toml headroom --corner $$corner --samples 0 || exit 1; \
 	done
+
+# wake-up over release offsets (slot of PD release, fraction of the slot) at CORNER
+wakeup-sweep: all
+	mkdir -p build
+	signoff sim signoff/gopshare.toml wakeup --corner $(CORNER) --samples 0 \
+	  --at spd=0,4,8,12 --at frel=0.1,0.5,0.9 -j 2 --out build/signoff/wakeup-sweep-$(CORNER) \
+	  | tee build/wakeup-sweep-$(CORNER).log
 
 # one bench at the crossed corners, outside CI: make crossed BENCH=settle
 crossed: all

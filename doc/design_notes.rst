@@ -41,20 +41,22 @@ minutes = 90.
 Wake-up and start-up benches
 ----------------------------
 
-The wakeup bench (four release offsets, 250 MOSFETs with d_cosim) took 124 CPU-minutes at tt
-and the startup bench 23 to 26, far over the 3 minutes per bench run of the plan, so both are
-make targets outside CI. Both rows are unmet for a reason other than speed: the bias currents
-settle within 0.43 us, but the shared OTA's output common mode settles about 15 mV below vcm
-and the adder's 57 to 100 mV below it, depending on history, which points to a node without a
-DC path in the adder's common-mode loop.
+The first wakeup bench (four release offsets, 250 MOSFETs with d_cosim) took 124 CPU-minutes
+at tt and the startup bench 23 to 26, so both were make targets outside CI. Both now drive the
+real phase drivers with pulse sources at the logic's timing instead of co-simulating the
+640 MHz clock, and a run takes 5 to 7 CPU-minutes, so both run in CI at every corner. The
+sweep over release offsets (the slot of PD release and the point within it) is
+``make wakeup-sweep``; the deck's default is the offset chosen as the worst by reasoning
+(release in slot 12, 0.9 of the way through), because the sweep has not been run yet.
 
 Power-down leakage through VCM
 ------------------------------
 
-In power-down the CMFB parks cmc at vcm, which turns the OTA's common-mode sinks on while the
-cascode gates float, and the VCM pin then supplies about 10 uA at tt and 1.8 uA at ff_hot. The
-pd bench prints this as refs_ua beside pd_current_ua, which counts VDDA and IBIAS only. It is
-not fixed yet.
+In power-down the first CMFB parked cmc at vcm, which turned the OTA's common-mode sinks on
+while the cascode gates floated, and the VCM pin then supplied about 10 uA at tt and 1.8 uA at
+ff_hot, which the pd figure did not count. In power-down the CMFB now takes cmc and its
+control-side reference to VSSA and precharges the sense capacitors to vcm, the cascode gates
+are parked at VSSA, and pd_current_ua sums VDDA, IBIAS, VREFP, VREFN and VCM.
 
 Operating point of the whole modulator
 ---------------------------------------
@@ -176,3 +178,88 @@ time points and CPU time, and the row loop_evaluations holds the evaluations a p
 ngspice prints no progress in batch mode, and with the loop deck it printed none outside it
 either. The co-simulation wrapper, which is built for simulation only, prints a line every
 eighth period; the bench passes these on, and ``make sim`` shows them as they come.
+
+Feedback DAC plates
+-------------------
+
+The n-side plate of each DAC unit was an inverter between VREFN and VREFP gated from the
+p-side plate, so its gate swung only 0.7 V, and at ss_cold the plate took about 3 ns to
+settle. The part of each reset step still under way when integrator 1's bottom plates opened
+was trapped on the summing nodes. Each unit now has a local inverter that makes a full-swing
+complement of its select line, and the plate switches are 1.5 um NMOS and 2 um PMOS: with
+0.3 um NMOS a plate took 2 ns to slew at ss_cold (about 12 uA) and left 47 mV on the summing
+nodes at the clear, now 2 mV. The slow n-side plates were also most of integrator 1's
+settling tail during PH_I1, which went from 0.39 % to 0.14 % at ss_cold.
+
+Bootstrapped lines at vcm
+-------------------------
+
+Integrator 1's input-plate switch to vcm was a PMOS alone (61 kohm um at 0.6 V and ss_cold)
+and left a 1.3 ns tail. Integrator 1's input plates and integrator 2's input plates and X2 pin
+switches now use NMOS switches on one bootstrapped line per phase (gv, gw), lifted by vcm.
+The line settles at about 0.8 (vdda + vcm), set by the share of the bootstrap capacitor with
+the line's load, so that no terminal pair exceeds 1.6 V at ff_hot: with a larger capacitor
+the limit was broken. A 40 um switch settled worse than 20 um (0.20 % against 0.155 %),
+because of its own gate load on the line. The core's output switches stay transmission gates:
+with bootstrapped NMOS there, integrator 1 settled worse at ss_cold (0.29 % against 0.14 %),
+and the integrators' phase margins in the stability bench fell to 25 to 27 degrees, because a
+bootstrapped line has no lifted level at the bench's DC operating point.
+
+End of the integration phase
+----------------------------
+
+The settle figure sampled the end of each phase at the phase line's half swing. There the
+opening switches have already moved x2 by about 10 mV within 50 ps, so the integrator 2
+figure (about 0.14 % at tt) compared the two runs' time steps rather than their settling.
+The figure now takes the end of the phase where the phase line has fallen to 90 % of its
+swing, before the switch begins to open, in both the run and its ten-times-longer reference.
+The held value after the switch opens is printed beside it: the core's output transmission
+gate adds a signal-dependent step of 5 to 7 mV to x2 for a 33 mV state at every corner,
+which is static, shows in the loop, and is not part of the settling figure.
+
+Input switch and quantizer front end
+------------------------------------
+
+* The comparator could evaluate before the sample was taken: cmp_clk comes two inverters
+  after the logic, while the CDAC's bootstrapped sampling gate falls three inverters and the
+  bootstrap later. A device in series with the comparator's tail, gated by an inverter on the
+  sampling line (smp), now holds the first evaluation until the sample is taken.
+* Four decisions took 7.17 ns at ss_cold, mostly in the 0.6 um output buffers, the 1 um
+  latch set devices and the clock driver's 0.16 ns edges. Double-width buffers, 2 um set
+  devices and a clock driver of its own brought it to 6.52 ns.
+* The sar bench's single calibration at -5 mV ignored the quantizer's gain error and a
+  0.1 mV clock-kick offset, so residues of 0.1 mV read on the wrong side. It now calibrates at
+  two points (+-5 mV). Its XSPICE bit registers were clocked by ready AND the bit pointer,
+  which glitched once the pointer moved; JK flip-flops clocked by ready replace them.
+* At ss_cold a PMOS-only pull-down left the input switch's bootstrap PMOS gate at 0.56 V, so
+  the switch never turned on; an NMOS to the grounded bottom plate pulls it down. With the
+  body on the bottom plate and the gate pull-down to ground, the boosted gate (1.6 V) sat
+  across the cascode at turn-off, so the pull-down now ends on the bottom plate. A 2 um
+  bottom-plate pull-up let the body lag the input (a 0.4 ns tracking tail at tt); it is 6 um.
+* A 5.5 um CDAC bootstrap capacitor left the top-plate switches off at ss_cold, which only
+  the adder bench showed, because the sar bench starts its top plates at the sample. It is
+  7.5 um.
+* Decks with floating top plates or bootstrap nodes failed their operating point or landed
+  in the adder's state of no current, depending on the starting phase; the adder and soa
+  benches give every node 1 Tohm (rshunt).
+
+Shared OTA at 1.08 V
+--------------------
+
+* At 1.08 V and 105 C a PMOS needs about 0.137 V of VDSAT, and only 0.405 V is left above
+  the highest output, so two saturated PMOS (source and cascode) do not fit. Each side now has
+  one long PMOS load (140/2 um, 100 uA).
+* The CMFB replica's output sits at its own sink gate, which left 6.6 mV across its cascode
+  and put the output 12 to 27 mV off. The replica has no cascode now, and every replica device
+  equals its copy at 1/16.
+* A 4 um bias diode against 7.5 um sink fingers gave a 13 % mirror error that moved with the
+  corner; every mirror is now drawn in 4 um fingers.
+* The cascode regulation loops had -4.5 degrees of margin at tt; 0.15 pF on each gate line
+  gives 75 to 78 degrees.
+* With 150 um inputs and 70 uA loads, integrator 1's phase margin was 52.6 degrees at
+  ss_cold; 100 um inputs and 100 uA loads give 62 degrees.
+* The ota_gain bench's own 4/8 um switches gave a 3.6 ns time constant on Cs1 and read the
+  OTA 7 dB low at ss_cold (8/32 um now), and its staircase began before the CM loop had
+  settled (it starts at period 8 now).
+* The vbp line (about 6 pF behind 20 kohm) left the OTA current 10 % low at 0.5 us after
+  release; the filter is 5 kohm.

@@ -41,8 +41,8 @@ First review
      - The wake-up budget summed to the 1 us limit
      - high
      - CMFB capacitors precharged in power-down, fast-charge of the bias lines, budget 0.6 us
-     - wakeup bench at four release offsets and startup bench (make wakeup, make startup;
-       about 2 CPU-hours and 25 CPU-minutes a corner, so outside CI); both unmet and pending
+     - wakeup and startup benches at every corner in CI, with the phase lines driven at the
+       logic's timing; the release-offset sweep is make wakeup-sweep
    * - R5
      - Open-loop x2 agreement integrated every model difference twice
      - high
