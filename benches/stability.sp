@@ -102,13 +102,15 @@ xa_bias a_ibias a_pd a_pdb a_vcmi a_iadd a_vbp a_vbpc a_vbnc a_vbcm vdda vssa bi
 
 * amplifier, with a probe in series with each loop
 * Each probe sits between an amplifier input (x side) and the node that the network drives (y side).
-xa_ota a_snx a_spx a_ap a_an a_cmx a_vbn a_iadd a_pd a_pdb vdda vssa adder_ota
+xa_ota a_snx a_spx a_ap a_an a_cmx a_vbn a_iadd a_pd a_pdb a_gfn a_gfnx a_gfp a_gfp vdda vssa adder_ota
 va_tp a_spx a_sp dc 0 ac 0
 va_tn a_snx a_sn dc 0 ac 0
 ia_tp 0 a_spx dc 0 ac 0
 ia_tn 0 a_snx dc 0 ac 0
 va_tc a_cmx a_cmc dc 0 ac 0
 ia_tc 0 a_cmx dc 0 ac 0
+va_tg a_gfnx a_gfn dc 0 ac 0
+ia_tg 0 a_gfnx dc 0 ac 0
 
 * summing network as in ph_add, copied from the cell
 Xa_CA0P a_bp0 a_sp cap_cmim w=4.4u l=4.4u
@@ -183,54 +185,7 @@ rl_cm l_cmdc l_cmc 1meg
 xl_cop l_outp vssa cap_cmim w=25.8u l=25.8u
 xl_con l_outn vssa cap_cmim w=25.8u l=25.8u
 
-* adder amplifier, copied from its cell with the booster output of one side brought out
-xl_add l_ainp l_ainn l_aop l_aon l_acmc l_avbn l_iadd l_pd l_pdb l_gfn l_gfnx vdda vssa l_adder_amp
-vl_ta l_gfnx l_gfn dc 0 ac 0
-il_ta 0 l_gfnx dc 0 ac 0
-bl_ainn l_ainn 0 v = v(l_vcmi) + (v(l_aop) - v(l_aon))/2
-bl_ainp l_ainp 0 v = v(l_vcmi) - (v(l_aop) - v(l_aon))/2
-bl_acm l_acmdc 0 v = v(l_avbn) + 10*((v(l_aop) + v(l_aon))/2 - 0.6)
-rl_acm l_acmdc l_acmc 1meg
-xl_aop l_aop vssa cap_cmim w=11.5u l=11.5u
-xl_aon l_aon vssa cap_cmim w=11.5u l=11.5u
 
-.subckt l_adder_amp inp inn outp outn cmc vbn iadd pd pdb gfn gfnx vdda vssa
-xmb1 iadd iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmb8 vbnr iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmb9 vbnr vbnr vssa vssa sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmb6 vbcp vbnr vssa vssa sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmb7 vbcp vbcp vdda vdda sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmb2 rtp iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmrcp vbn vbcp rtp vdda sg13_lv_pmos w=4u l=0.2u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmrcn1 vbn gfn rr vssa sg13_lv_nmos w=1.5u l=0.5u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-xmrcn2 vbn gfp rr vssa sg13_lv_nmos w=1.5u l=0.5u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-xmb3 rr vbn vssa vssa sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XCBN vbn vssa cap_cmim w=6u l=6u
-xmpd1 iadd pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xmpd2 vbn pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xmpd4 vbcp pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xmtail tail iadd vdda vdda sg13_lv_pmos w=144u l=0.5u ng=48 as=43.2p ad=43.2p ps=288.6u pd=288.6u
-xmin1 fn inp tail vdda sg13_lv_pmos w=36u l=0.13u ng=8 as=10.8p ad=10.8p ps=72.6u pd=72.6u
-xmin2 fp inn tail vdda sg13_lv_pmos w=36u l=0.13u ng=8 as=10.8p ad=10.8p ps=72.6u pd=72.6u
-xmsn fn cmc vssa vssa sg13_lv_nmos w=18u l=0.5u ng=18 as=5.4p ad=5.4p ps=36.6u pd=36.6u
-xmsp fp cmc vssa vssa sg13_lv_nmos w=18u l=0.5u ng=18 as=5.4p ad=5.4p ps=36.6u pd=36.6u
-xmcn1 outn gfnx fn vssa sg13_lv_nmos w=18u l=0.5u ng=4 as=5.4p ad=5.4p ps=36.6u pd=36.6u
-xmcn2 outp gfp fp vssa sg13_lv_nmos w=18u l=0.5u ng=4 as=5.4p ad=5.4p ps=36.6u pd=36.6u
-xmgn1 gfn fn vssa vssa sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmgn2 gfp fp vssa vssa sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmgl1 gfn iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmgl2 gfp iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xmcp1 outn vbcp tn vdda sg13_lv_pmos w=24u l=0.2u ng=5 as=7.2p ad=7.2p ps=48.6u pd=48.6u
-xmcp2 outp vbcp tp vdda sg13_lv_pmos w=24u l=0.2u ng=5 as=7.2p ad=7.2p ps=48.6u pd=48.6u
-xmtn tn iadd vdda vdda sg13_lv_pmos w=36u l=0.5u ng=12 as=10.8p ad=10.8p ps=72.6u pd=72.6u
-xmtp tp iadd vdda vdda sg13_lv_pmos w=36u l=0.5u ng=12 as=10.8p ad=10.8p ps=72.6u pd=72.6u
-xw1 fn vssa cparasitic c=3f
-xw2 fp vssa cparasitic c=3f
-xw3 outp vssa cparasitic c=3f
-xw4 outn vssa cparasitic c=3f
-xw5 iadd vssa cparasitic c=5f
-xw6 vbn vssa cparasitic c=3f
-.ends l_adder_amp
 
 .control
 set num_threads=1
@@ -455,17 +410,17 @@ if $pm_this < $pm_local
   set pm_local = $pm_this
 end
 
-* cascode regulation of the adder
-alter vl_ta acmag = 1
+* cascode regulation of the adder, one side, in its summing network
+alter va_tg acmag = 1
 ac dec 20 100k 50g
-let tv = -v(l_gfn)/v(l_gfnx)
-alter vl_ta acmag = 0
-alter il_ta acmag = 1
+let tv = -v(a_gfn)/v(a_gfnx)
+alter va_tg acmag = 0
+alter ia_tg acmag = 1
 ac dec 20 100k 50g
-let iy = i(vl_ta)
+let iy = i(va_tg)
 let ti = iy/(1 - iy)
 let t_reg_adder = (ac15.tv*ti - 1)/(ac15.tv + ti + 2)
-alter il_ta acmag = 0
+alter ia_tg acmag = 0
 let mag = abs(t_reg_adder)
 let ph = 180/pi*cph(t_reg_adder)
 let ugf_reg_adder = -1

@@ -1,6 +1,6 @@
 * gopshare adder
 
-.subckt adder_ota inp inn outp outn cmc vbn iadd pd pdb vdda vssa
+.subckt adder_ota inp inn outp outn cmc vbn iadd pd pdb gfn gfnc gfp gfpc vdda vssa
 
 * local bias from the 10 uA at iadd
 xmb1 iadd iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u ; unit source, 10 uA at gm/ID 12 (gm/ID table, tt)
@@ -39,8 +39,8 @@ xmsp fp cmc vssa vssa sg13_lv_nmos w=21u l=0.5u ng=21 as=6.3p ad=6.3p ps=42.6u p
 * boosted NMOS cascodes
 * The NMOS cascode alone gains under 20 at 0.3 V across it, so each gate is driven by a
 * one-transistor booster that also holds its folding node at one VGS, about 0.3 V.
-xmcn1 outn gfn fn vssa sg13_lv_nmos w=18u l=0.5u ng=4 as=5.4p ad=5.4p ps=36.6u pd=36.6u ; 60 uA at gm/ID 15, gm 0.9 mS (gm/ID table, tt)
-xmcn2 outp gfp fp vssa sg13_lv_nmos w=18u l=0.5u ng=4 as=5.4p ad=5.4p ps=36.6u pd=36.6u ; matched half
+xmcn1 outn gfnc fn vssa sg13_lv_nmos w=18u l=0.5u ng=4 as=5.4p ad=5.4p ps=36.6u pd=36.6u ; 60 uA at gm/ID 15, gm 0.9 mS (gm/ID table, tt)
+xmcn2 outp gfpc fp vssa sg13_lv_nmos w=18u l=0.5u ng=4 as=5.4p ad=5.4p ps=36.6u pd=36.6u ; matched half
 xmgn1 gfn fn vssa vssa sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; 10 uA at gm/ID 20, VGS 0.28 V tt, 0.38 V ss_cold
 xmgn2 gfp fp vssa vssa sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; matched half
 xmgl1 gfn iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u ; one unit
@@ -65,7 +65,8 @@ xw6 vbn vssa cparasitic c=3f
 + ph_trkd ph_trkdb ph_ca2 ph_ca2b ph_i1 ph_i1b ph_add ph_addb ph_addd ph_adddb pd pdb vdda vssa
 
 * amplifier, sp drives the inverting input for ap
-xota sn sp ap an cmc vbn iadd pd pdb vdda vssa adder_ota
+* both ends of each cascode gate line are ports, so that the stability bench can break the loop
+xota sn sp ap an cmc vbn iadd pd pdb gfn gfn gfp gfp vdda vssa adder_ota
 
 * Ca0, input sampling
 * ph_trkd opens this switch after the reset has released the summing node (bottom-plate sampling).
