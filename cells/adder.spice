@@ -4,53 +4,46 @@
 
 * local bias from the 10 uA at iadd
 xmb1 iadd iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u ; unit source, 10 uA at gm/ID 12 (gm/ID table, tt)
-xmb8 vbnr iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u ; one unit, 10 uA
-xmb9 vbnr vbnr vssa vssa sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; diode for xmb6
-* The cascode bias takes its sink from its own diode, not from the replica's vbn. Fed from
-* vbn, the pair vbcp/vbn had a stable state with no current, which the cmc reset reached
-* by charge sharing in the loop, and the adder stayed off.
-xmb6 vbcp vbnr vssa vssa sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 10 uA into the long diode
-xmb7 vbcp vbcp vdda vdda sg13_lv_pmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; long diode, sources keep about 0.2 V
 
-* half-circuit replica at 1/6, sets the common-mode reset level vbn
-* Every device sits at the current density and drain voltage of its copy in the amplifier,
-* so vbn is the sink gate voltage that balances the outputs at vcm at every corner.
-xmb2 rtp iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u ; one unit, as mtn
-xmrcp vbn vbcp rtp vdda sg13_lv_pmos w=4u l=0.2u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; as mcp1 at 1/6
-xmrcn1 vbn gfn rr vssa sg13_lv_nmos w=1.5u l=0.5u as=0.45p ad=0.45p ps=3.6u pd=3.6u ; as mcn1 at 1/12, one on each booster output
+* half-circuit replica, sets the common-mode reset level vbn
+* The replica has no tail, so vbn drifts by 1 to 4 mV from the balanced sink gate voltage
+* over the corners (headroom bench operating points).
+xmrl vbn iadd vdda vdda sg13_lv_pmos w=7u l=1u ng=1 as=2.1p ad=2.1p ps=14.6u pd=14.6u ; as xmtn at 1/6
+xmrcn1 vbn gfn rr vssa sg13_lv_nmos w=1.5u l=0.5u as=0.45p ad=0.45p ps=3.6u pd=3.6u ; one on each booster output
 xmrcn2 vbn gfp rr vssa sg13_lv_nmos w=1.5u l=0.5u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-xmb3 rr vbn vssa vssa sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; as msn at 1/21
+xmb3 rr vbn vssa vssa sg13_lv_nmos w=1.9u l=0.3u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; sink at the replica's current, trimmed for vbn at tt
 XCBN vbn vssa cap_cmim w=6u l=6u
 
 * power-down clamps
 xmpd1 iadd pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpd2 vbn pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xmpd4 vbcp pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * input pair
-xmtail tail iadd vdda vdda sg13_lv_pmos w=180u l=0.5u ng=60 as=54p ad=54p ps=360.6u pd=360.6u ; 30 units, 300 uA, for the two-slot settling at ss_cold (adder bench)
-xmin1 fn inp tail vdda sg13_lv_pmos w=36u l=0.13u ng=8 as=10.8p ad=10.8p ps=72.6u pd=72.6u ; 150 uA at gm/ID 14, gm 1.9 mS (own operating point, tt), L = 0.13 um for little input capacitance
-xmin2 fp inn tail vdda sg13_lv_pmos w=36u l=0.13u ng=8 as=10.8p ad=10.8p ps=72.6u pd=72.6u ; matched half
+* Bulk tied to the tail, so that the tail keeps 50 mV of headroom at ss_cold under vcmi.
+xmtail tail iadd vdda vdda sg13_lv_pmos w=144u l=0.5u ng=48 as=43.2p ad=43.2p ps=288.6u pd=288.6u ; 24 units, 230 to 310 uA, adder current under 0.5 mA at ff_hot
+xmin1 fn inp tail tail sg13_lv_pmos w=36u l=0.13u ng=8 as=10.8p ad=10.8p ps=72.6u pd=72.6u ; 140 uA at tt, L = 0.13 um for little input capacitance
+xmin2 fp inn tail tail sg13_lv_pmos w=36u l=0.13u ng=8 as=10.8p ad=10.8p ps=72.6u pd=72.6u ; matched half
 
 * folding sinks, all under the common-mode loop
-xmsn fn cmc vssa vssa sg13_lv_nmos w=21u l=0.5u ng=21 as=6.3p ad=6.3p ps=42.6u pd=42.6u ; 210 uA, 21 times the replica's sink, gm about 2 mS for the common-mode loop
-xmsp fp cmc vssa vssa sg13_lv_nmos w=21u l=0.5u ng=21 as=6.3p ad=6.3p ps=42.6u pd=42.6u ; matched half
+* Wide and short for a low VDSAT, since the folding node falls to 0.21 V at ff_hot.
+xmsn fn cmc vssa vssa sg13_lv_nmos w=42u l=0.3u ng=21 as=12.6p ad=12.6p ps=84.6u pd=84.6u ; 160 to 200 uA
+xmsp fp cmc vssa vssa sg13_lv_nmos w=42u l=0.3u ng=21 as=12.6p ad=12.6p ps=84.6u pd=84.6u ; matched half
 
 * boosted NMOS cascodes
 * The NMOS cascode alone gains under 20 at 0.3 V across it, so each gate is driven by a
 * one-transistor booster that also holds its folding node at one VGS, about 0.3 V.
-xmcn1 outn gfnc fn vssa sg13_lv_nmos w=18u l=0.5u ng=4 as=5.4p ad=5.4p ps=36.6u pd=36.6u ; 60 uA at gm/ID 15, gm 0.9 mS (gm/ID table, tt)
-xmcn2 outp gfpc fp vssa sg13_lv_nmos w=18u l=0.5u ng=4 as=5.4p ad=5.4p ps=36.6u pd=36.6u ; matched half
+xmcn1 outn gfnc fn vssa sg13_lv_nmos w=36u l=0.5u ng=4 as=10.8p ad=10.8p ps=72.6u pd=72.6u ; 40 to 50 uA in weak inversion, low VDSAT at the lowest output at ss_cold
+xmcn2 outp gfpc fp vssa sg13_lv_nmos w=36u l=0.5u ng=4 as=10.8p ad=10.8p ps=72.6u pd=72.6u ; matched half
 xmgn1 gfn fn vssa vssa sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; 10 uA at gm/ID 20, VGS 0.28 V tt, 0.38 V ss_cold
 xmgn2 gfp fp vssa vssa sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; matched half
 xmgl1 gfn iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u ; one unit
 xmgl2 gfp iadd vdda vdda sg13_lv_pmos w=6u l=0.5u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u ; matched half
 
-* PMOS cascodes
-xmcp1 outn vbcp tn vdda sg13_lv_pmos w=24u l=0.2u ng=5 as=7.2p ad=7.2p ps=48.6u pd=48.6u ; 60 uA at gm/ID 15, gm/gds 43
-xmcp2 outp vbcp tp vdda sg13_lv_pmos w=24u l=0.2u ng=5 as=7.2p ad=7.2p ps=48.6u pd=48.6u ; matched half
-xmtn tn iadd vdda vdda sg13_lv_pmos w=36u l=0.5u ng=12 as=10.8p ad=10.8p ps=72.6u pd=72.6u ; 6 units, 60 uA
-xmtp tp iadd vdda vdda sg13_lv_pmos w=36u l=0.5u ng=12 as=10.8p ad=10.8p ps=72.6u pd=72.6u ; matched half
+* PMOS loads, one long device each
+* At 1.08 V and 105 C two stacked PMOS do not fit above the highest output (vcm + 75 mV)
+* with 50 mV of margin each, so one long device takes the whole drop.
+xmtn outn iadd vdda vdda sg13_lv_pmos w=42u l=1u ng=6 as=12.6p ad=12.6p ps=84.6u pd=84.6u ; 42 to 48 uA
+xmtp outp iadd vdda vdda sg13_lv_pmos w=42u l=1u ng=6 as=12.6p ad=12.6p ps=84.6u pd=84.6u ; matched half
 
 * wire loads
 xw1 fn vssa cparasitic c=3f
