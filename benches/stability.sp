@@ -323,6 +323,7 @@ ac dec 40 10k 20g
 let iy = i(va_tc)
 let ti = iy/(1 - iy)
 let t_cm = (ac9.tv*ti - 1)/(ac9.tv + ti + 2)
+alter ia_tc acmag=0
 
 * unity-gain crossing and phase margin
 let mag = abs(ac8.t_dm)
