@@ -263,3 +263,60 @@ Shared OTA at 1.08 V
   settled (it starts at period 8 now).
 * The vbp line (about 6 pF behind 20 kohm) left the OTA current 10 % low at 0.5 us after
   release; the filter is 5 kohm.
+
+Adder at 1.08 V
+---------------
+
+* The adder's cascode regulation loop first read -121.7 degrees at ff_hot. The stability
+  bench measured it in a copy of the amplifier closed by ideal sources with a common-mode loop
+  of gain 10, which rang at about 90 MHz and notched the measurement. The booster lines are
+  now brought out of the real cell (adder_ota) and the loop is broken inside the summing
+  network, where it has 66 to 68 degrees at every corner. A common-mode current probe left on
+  after its own measurement had also given a false 360 degrees, which the minimum hid.
+* The PMOS cascodes had -91 mV of headroom at ss_hot, because two PMOS do not fit above the
+  highest output at 1.08 V and 105 C; one long PMOS load per side takes the whole drop.
+* The sinks had -48 mV at ff_hot, because the folding node sits one weak-inversion booster
+  VGS (0.21 V) above ground. Wide, short sinks at lower current reach +35 mV, but that VGS
+  spreads from 0.21 to 0.38 V over the corners, and ss_cold's NMOS cascode keeps 45 mV. Both
+  stay short of the 50 mV of the plan.
+* The output common-mode error is the replica error (1 to 4 mV) plus the reset switch's
+  charge on cmc, multiplied by (Cc + Cg)/Cc, about 5. A tail replica cut the replica error and
+  gave 1.0 mV at ss_cold, but that version settled to only 1.81 % there (limit 1.7 %), so it
+  was left out; the error stays at 6 to 13 mV at tt, ss_cold and ff_hot.
+* The adder drew over 0.5 mA, mostly because its 30-unit tail mirror ran 28 % high at
+  ff_hot. A 24-unit tail gives 0.47 mA there, and ss_cold then settles to 1.68 % against its
+  1.7 %.
+
+Crossed corners
+---------------
+
+Each block's shortest bench runs once at the crossed corners of
+``crossed/gopshare_crossed.toml`` (``make crossed BENCH=name``): ss at 1.32 V and -40 C
+(ss_cold_hv), ff at 1.32 V and -40 C (ff_cold), ff at 1.08 V and 105 C (ff_hot_lv), ss
+transistors with bcs passives at 1.08 V and -40 C (ss_cold_bcs) and ff transistors with wcs
+passives at 1.32 V and 105 C (ff_hot_wcs). These runs are outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ss_cold_hv
+     - ff_cold
+     - ff_hot_lv
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - sar: sar_time_ns (limit 6.95)
+     - 4.71
+     - 3.14
+     - 4.02
+     - 6.72
+     - 3.22
+   * - sar: sar_code_ok
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+
+The sar figures are from one ``signoff sim crossed/gopshare_crossed.toml sar`` run at those
+five corners on the merged schematic of this revision.
