@@ -30,11 +30,13 @@ xmpd pd1 pd1 vdda vdda sg13_lv_pmos w=5u l=0.5u as=1.5p ad=1.5p ps=10.6u pd=10.6
 * and current density of its copy in the OTA. The cascode is left out, because the
 * output then sits near the sinks' own drain voltage (the OTA's folding node), and a
 * cascode with 10 mV across it took the replica 12 to 27 mV away from the OTA.
+* xmrs and xmrbc must be resized with the OTA's loads and CMFB sinks: left at the old
+* 140/72 um ratio they put the output common mode 12 mV high at ff_hot.
 xmrt rt pd1 vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2 as=3p ad=3p ps=20.6u pd=20.6u
 xmri vbcm vcmi rt rt sg13_lv_pmos w=10u l=0.25u as=3p ad=3p ps=20.6u pd=20.6u
-xmrs vbcm pd1 vdda vdda sg13_lv_pmos w=8.75u l=2u as=2.63p ad=2.63p ps=18.1u pd=18.1u
+xmrs vbcm pd1 vdda vdda sg13_lv_pmos w=10u l=2u as=3p ad=3p ps=20.6u pd=20.6u
 xmrbf vbcm nd vssa vssa sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmrbc vbcm vbcmg vssa vssa sg13_lv_nmos w=4.5u l=1u as=1.35p ad=1.35p ps=9.6u pd=9.6u
+xmrbc vbcm vbcmg vssa vssa sg13_lv_nmos w=5u l=1u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 xcbcm vbcm vssa cap_cmim w=10u l=10u
 
 * line filters

@@ -3,41 +3,43 @@
 .subckt cmfb outp outn cmc vcm vbcm pha phab phb phbb pd pdb vdda vssa
 
 * sense capacitors
-* Every capacitor is 7.2u x 7.2u, about 80 fF. With one bank on the outputs the
-* attenuation to cmc is about 0.25 against the 0.9 pF of the sink gates.
+* The sense capacitors are 7.2u x 7.2u (about 80 fF) and the bank capacitors 10.2u x 10.2u
+* (about 160 fF). Charge that the switches leave on the floating cmc side every phase
+* shifts the stored voltage by q/C of a bank, so the banks were doubled and the cmc-side
+* switches halved: at tt the output common mode sat 16 mV above vcm with 80 fF banks and
+* 1 um switches, 11 mV with 0.5 um switches alone.
 xccp outp cmc cap_cmim w=7.2u l=7.2u
 xccn outn cmc cap_cmim w=7.2u l=7.2u
 
 * bank A: on the outputs while pha is high, precharged otherwise
 * The control-side switches sit near vbcm (0.3 V), where a PMOS never conducts, so they
-* are NMOS alone. Their PMOS halves only added charge injection: the output common mode
-* read 4.5 mV lower at tt without them.
-xcap ap cam cap_cmim w=7.2u l=7.2u
-xcan an cam cap_cmim w=7.2u l=7.2u
+* are NMOS alone, at the smallest width that still settles a bank within a phase.
+xcap ap cam cap_cmim w=10.2u l=10.2u
+xcan an cam cap_cmim w=10.2u l=10.2u
 xsa1n outp pha ap vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xsa1p outp phab ap vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsa2n outn pha an vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xsa2p outn phab an vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsa3n cmc pha cam vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xsa3n cmc pha cam vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xra1n ap phab vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xra1p ap pha vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xra2n an phab vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xra2p an pha vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xra3n cam phab refc vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xra3n cam phab refc vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * bank B: on the outputs while phb is high, precharged otherwise
-xcbp bp cbm cap_cmim w=7.2u l=7.2u
-xcbn bn cbm cap_cmim w=7.2u l=7.2u
+xcbp bp cbm cap_cmim w=10.2u l=10.2u
+xcbn bn cbm cap_cmim w=10.2u l=10.2u
 xsb1n outp phb bp vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xsb1p outp phbb bp vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsb2n outn phb bn vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xsb2p outn phbb bn vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsb3n cmc phb cbm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xsb3n cmc phb cbm vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xrb1n bp phbb vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xrb1p bp phb vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrb2n bn phbb vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xrb2p bn phb vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xrb3n cbm phbb refc vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xrb3n cbm phbb refc vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * power-down state
 * vbcm needs IBIAS, which is off, so the control-side plates go to vssa and the

@@ -18,20 +18,23 @@ xmtail tail vbp vdda vdda sg13_lv_pmos w=320u l=0.5u ng=64 as=96p ad=96p ps=640.
 xmin1 foldn inp tail tail sg13_lv_pmos w=100u l=0.25u ng=10 as=30p ad=30p ps=200.6u pd=200.6u
 xmin2 foldp inn tail tail sg13_lv_pmos w=100u l=0.25u ng=10 as=30p ad=30p ps=200.6u pd=200.6u
 
-* folding sinks, 420 to 520 uA each at 2.2 to 2.6 uA/um and L=1u
+* folding sinks, 430 to 550 uA each at 2.1 to 2.6 uA/um and L=1u
 * gm/ID 11 to 13 (gm/ID tables, L=1u), so that VDSAT stays near 0.19 V at ff_hot.
 * 320 uA comes from vbn in 4 um fingers, the diode's own finger, so that the split
-* holds at every corner. The CMFB sinks carry the rest (100 to 200 uA).
+* holds at every corner. The CMFB sinks carry the rest (110 to 230 uA). They were widened
+* from 72 um with the loads, because 72 um left them 48 mV of headroom at ff_hot.
 xmbfp foldp vbn vssa vssa sg13_lv_nmos w=128u l=1u ng=32 as=38.4p ad=38.4p ps=256.6u pd=256.6u
 xmbfn foldn vbn vssa vssa sg13_lv_nmos w=128u l=1u ng=32 as=38.4p ad=38.4p ps=256.6u pd=256.6u
-xmbcp foldp cmc vssa vssa sg13_lv_nmos w=72u l=1u ng=16 as=21.6p ad=21.6p ps=144.6u pd=144.6u
-xmbcn foldn cmc vssa vssa sg13_lv_nmos w=72u l=1u ng=16 as=21.6p ad=21.6p ps=144.6u pd=144.6u
+xmbcp foldp cmc vssa vssa sg13_lv_nmos w=80u l=1u ng=16 as=24p ad=24p ps=160.6u pd=160.6u
+xmbcn foldn cmc vssa vssa sg13_lv_nmos w=80u l=1u ng=16 as=24p ad=24p ps=160.6u pd=160.6u
 
-* NMOS cascodes, 100 uA at 0.8 uA/um, gm/ID 19 to 21 (gm/ID tables, L=0.5u), regulated
+* NMOS cascodes, 115 uA at 1 uA/um, gm/ID 19 to 21 (gm/ID tables, L=0.3u and 0.5u), regulated
+* L=0.4u rather than 0.5u moves the folding-node pole out: integrator 2 gained 2 degrees
+* of phase margin at ss_cold.
 * Weak inversion keeps VDSAT near 0.1 V, so that the cascode stays saturated with the
 * folding node raised and the output at vcm - 75 mV.
-xmncp outp gbpc foldp vssa sg13_lv_nmos w=120u l=0.5u ng=8 as=36p ad=36p ps=240.6u pd=240.6u
-xmncn outn gbnc foldn vssa sg13_lv_nmos w=120u l=0.5u ng=8 as=36p ad=36p ps=240.6u pd=240.6u
+xmncp outp gbpc foldp vssa sg13_lv_nmos w=120u l=0.4u ng=8 as=36p ad=36p ps=240.6u pd=240.6u
+xmncn outn gbnc foldn vssa sg13_lv_nmos w=120u l=0.4u ng=8 as=36p ad=36p ps=240.6u pd=240.6u
 
 * cascode regulation
 * A common-source NMOS at 40 uA drives each cascode gate, and its gate-source voltage
@@ -47,13 +50,14 @@ xcgn gbn vssa cap_cmim w=10u l=10u
 xmglp gbp vbp vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
 xmgln gbn vbp vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=40.6u pd=40.6u
 
-* PMOS loads, 100 uA, long channel in place of a cascode pair
+* PMOS loads, 115 uA, long channel in place of a cascode pair
 * At 1.08 V the highest output (vcm + 75 mV) leaves 0.405 V above it, and two saturated
 * PMOS need at least 2 x 0.137 V of VDSAT at 105 C plus their margins, so one long device
 * takes the whole drop. gm/gds 200 at gm/ID 9 (gm/ID tables, L=2u) gives the gain, and
-* 100 uA rather than 160 uA raises it by 4 dB. Less current cost phase margin at ss_cold.
-xmptp outp vbp vdda vdda sg13_lv_pmos w=140u l=2u ng=16 as=42p ad=42p ps=280.6u pd=280.6u
-xmptn outn vbp vdda vdda sg13_lv_pmos w=140u l=2u ng=16 as=42p ad=42p ps=280.6u pd=280.6u
+* 115 uA rather than 160 uA raises it by 3 dB. At 100 uA integrator 2 had 59.6 degrees
+* at ss_cold, because the cascode's gm sets the folding-node pole.
+xmptp outp vbp vdda vdda sg13_lv_pmos w=160u l=2u ng=16 as=48p ad=48p ps=320.6u pd=320.6u
+xmptn outn vbp vdda vdda sg13_lv_pmos w=160u l=2u ng=16 as=48p ad=48p ps=320.6u pd=320.6u
 
 * wire loads
 xw1 tail vssa cparasitic c=10f
