@@ -41,7 +41,7 @@ rx2n x2n vcm 1meg
 xabias ibias2 pd pdb vcmi2 iadd2 vbp2 vbpc2 vbn2 vbcm2 vdda 0 biasgen
 iib2 vdda ibias2 10u
 rib2 vdda ibias2 100meg
-xaota asn asp aop aon acmc avbn iadd2 pd pdb vdda 0 adder_ota
+xaota asn asp aop aon acmc avbn iadd2 pd pdb agfn agfn agfp agfp vdda 0 adder_ota
 bafp asp 0 v = v(vcmi2) + (v(aop) - v(aon) - v(vd))/2
 bafn asn 0 v = v(vcmi2) - (v(aop) - v(aon) - v(vd))/2
 bacm acmdc 0 v = v(avbn) + 10*((v(aop) + v(aon))/2 - v(vcm))
@@ -72,8 +72,6 @@ save v(x1p) v(x1n) v(s1p) v(s1n) v(aop) v(aon) v(vcm) i(vdd)
 + @n.xaota.xmin2.nsg13_lv_pmos[vds] @n.xaota.xmin2.nsg13_lv_pmos[vdss]
 + @n.xaota.xmtn.nsg13_lv_pmos[vds] @n.xaota.xmtn.nsg13_lv_pmos[vdss]
 + @n.xaota.xmtp.nsg13_lv_pmos[vds] @n.xaota.xmtp.nsg13_lv_pmos[vdss]
-+ @n.xaota.xmcp1.nsg13_lv_pmos[vds] @n.xaota.xmcp1.nsg13_lv_pmos[vdss]
-+ @n.xaota.xmcp2.nsg13_lv_pmos[vds] @n.xaota.xmcp2.nsg13_lv_pmos[vdss]
 + @n.xaota.xmcn1.nsg13_lv_nmos[vds] @n.xaota.xmcn1.nsg13_lv_nmos[vdss]
 + @n.xaota.xmcn2.nsg13_lv_nmos[vds] @n.xaota.xmcn2.nsg13_lv_nmos[vdss]
 + @n.xaota.xmsn.nsg13_lv_nmos[vds] @n.xaota.xmsn.nsg13_lv_nmos[vdss]
@@ -201,16 +199,6 @@ if vecmin(m) < min_adder
 end
 let m = 1000*(abs(@n.xaota.xmtp.nsg13_lv_pmos[vds]) - abs(@n.xaota.xmtp.nsg13_lv_pmos[vdss]))
 echo adder xmtp $&m
-if vecmin(m) < min_adder
-  let min_adder = vecmin(m)
-end
-let m = 1000*(abs(@n.xaota.xmcp1.nsg13_lv_pmos[vds]) - abs(@n.xaota.xmcp1.nsg13_lv_pmos[vdss]))
-echo adder xmcp1 $&m
-if vecmin(m) < min_adder
-  let min_adder = vecmin(m)
-end
-let m = 1000*(abs(@n.xaota.xmcp2.nsg13_lv_pmos[vds]) - abs(@n.xaota.xmcp2.nsg13_lv_pmos[vdss]))
-echo adder xmcp2 $&m
 if vecmin(m) < min_adder
   let min_adder = vecmin(m)
 end
