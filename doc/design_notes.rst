@@ -318,5 +318,113 @@ passives at 1.32 V and 105 C (ff_hot_wcs). These runs are outside CI.
      - 1
      - 1
 
+   * - adder: adder_error_pct (limit 1.7)
+     - 0.20
+     - 0.091
+     - 0.43
+     - **7.18**
+     - 0.59
+   * - adder: adder_cm_mv (plan 5)
+     - 1.8
+     - 8.9
+     - 2.5
+     - 15.2
+     - 7.8
+   * - adder: adder_ma (limit 0.5)
+     - 0.42
+     - 0.47
+     - 0.43
+     - 0.37
+     - 0.47
+   * - soa: soa_max_v (limit 1.6)
+     - **1.67**
+     - 1.60
+     - 1.41
+     - 1.45
+     - **1.62**
+
 The sar figures are from one ``signoff sim crossed/gopshare_crossed.toml sar`` run at those
-five corners on the merged schematic of this revision.
+five corners, and the adder and soa figures from one run of ``adder soa``, both on the
+merged schematic before the last change to the shared OTA and its CMFB (which the adder and
+soa benches include only through the bias generator). Three crossings fail:
+
+* The adder settles to only 7.2 % at ss_cold_bcs, where the slow transistors meet the
+  small passives, against 1.7 % at ss_cold with wcs passives. It is not mended, and the case
+  stands in signoff/pending under the project's own key crossed_adder_ss_cold_bcs.
+* The bootstrapped lines reach 1.67 V at ss_cold_hv and 1.62 V at ff_hot_wcs, over the
+  kit's 1.6 V. The line level is set by the bootstrap capacitor's share of the line's load,
+  which grows with the supply. The first case is kept as the project row soa_cold_high_supply
+  (the soa row at ss_cold with the supply at 1.32 V); the second, which signoff cannot express
+  on a locked corner, stands in signoff/pending as crossed_soa_ff_hot_wcs.
+
+settle, ota_gain, stability, pd, crosstalk, wakeup and startup were not run at the crossed
+corners in this revision.
+
+Shared OTA, second pass
+-----------------------
+
+* Integrator 2's phase margin was 59.6 degrees at ss_cold with 100 uA loads, because the
+  folding node's pole sat too close to the unity-gain frequency. 115 uA loads and 0.4 um
+  cascodes give 62.8 degrees.
+* Widening only the OTA's loads left the bias generator's replica at the old ratio, which put
+  the output common mode 12 mV high at ff_hot. The replica's devices are resized with the
+  loads and the CMFB sinks (4.05 mV after), and a comment beside them says so.
+* The cmc-side switches of the SC CMFB leave a net charge on that floating island every
+  phase, which shifted the stored voltage by q/C of a bank: the output common mode sat
+  16.5 mV high at tt, and the wake-up never entered its 10 mV band. Halving those switches
+  gave 11 mV, doubling the banks about 8 mV, and both together 5 to 6 mV.
+* The larger banks load the outputs: integrator 1's settling at ss_cold went from about
+  0.38 % to 0.44 % (limit 0.2 %), and integrator 2's from 0.11 % to 0.18 %. Dummy switches
+  that cancel the charge without adding load were not tried.
+
+Integrator 1 settling at ss_cold
+--------------------------------
+
+The row settle_int1 holds 0.2 % at every corner. The attempts so far, each at ss_cold on the
+schematic with the settle bench:
+
+1. First cut: 0.44 %, with a 1.8 ns tail that followed the input-plate switch (a PMOS alone),
+   the cascode regulation node and the output common mode.
+2. Full-swing DAC plate gates and bootstrapped input-plate switches, on the first cut's OTA
+   and CMFB: 0.144 %.
+3. The same network with the revised OTA (long PMOS loads, 100 um inputs) and CMFB: 0.38 %,
+   and 0.44 % once the CMFB banks were doubled against their charge injection.
+
+The revised OTA and CMFB traded integrator 1's settling at ss_cold for headroom, phase margin
+and common-mode accuracy, and the row stands in signoff/pending with its best figure.
+
+Transistor overload case
+------------------------
+
+``make overload`` runs the loop bench with 1.5 times full scale (a 0.75 V differential level)
+for the 8 held and 20 running periods, then the -3 dBFS tone. It was run once at tt, on the
+schematic before the second pass on the adder and the shared OTA (500 MOSFETs), and not at
+ss_cold in this revision. During the held periods the quantizer read 15 and x1 stayed at one
+period's step (0.24 to 0.30 V). After release x1 ran to 1.15 V; the detector reset both
+integrators in running periods 7, 15 and 23 (OVL high in each). The input returned to the
+tone at running period 20, the third reset followed 3 periods later, and from 12 periods after
+the input's return the codes left the end values and x1 stayed within two steps (133 mV).
+On the ideal model the logic bench's criterion is 10 periods; the transistor figure is
+recorded here and is not a row.
+
+Whole loop on the revised blocks
+--------------------------------
+
+The loop bench ran at every corner and in the three mismatch samples at tt in one clean-clone
+run of ``.ci/run`` (commit bd064c3), with 528 MOSFETs:
+
+* tt: ser_db 56.2 dB, 2.05 mW, no period cut short, no overload reset; 97.7 CPU-minutes,
+  792,532 Newton iterations, 3.08 million MOSFET evaluations a period (row loop_evaluations,
+  2.8 million). The mismatch samples read 56.7, 47.6 and 56.7 dB; sample 2 keeps x1 within
+  107 mV and cuts no period short, and its low figure is not diagnosed yet.
+* ss_hot: 32.4 dB with both integrators in range (x1 peak 128 mV), where integrator 1 settles
+  to 0.48 % and integrator 2 to 0.21 %.
+* ss_cold: the bench's operating point of the modulator failed (gmin and source stepping and
+  the transient fallback), and at ff_hot ngspice stopped with a time step too small at
+  2.96 us. Both name the isolated p-well diode of the input switch, whose switch and gate
+  device now sit in the kit's isolbox so that gate, body and channel move together. Neither
+  is mended yet.
+
+The runs took 93 to 98 CPU-minutes, at the edge of the bench's 100-minute limit, because
+eight jobs share the eight cores; minutes is 110 so that a percent of load does not void a
+run, and the row loop_evaluations holds the cost itself. The whole CI run took 110 minutes.

@@ -30,35 +30,42 @@ The second-integrator output is brought out for the second stage of a later 2-1 
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, and
-comes from one run of `.ci/run` on a clean clone (2026-12-20, `signoff run
-signoff/gopshare.toml`, nominal corners and three fixed-seed mismatch samples at tt), except
-the wake-up and start-up rows, which come from `signoff sim` runs of the same wakeup and
-startup decks (what `make wakeup` and `make startup` run) at the corners named in
-signoff/pending. Bold figures miss their limit. After `make check` the full set is in
-`build/signoff/gopshare/spec/table.md`.
+Every figure below is from the schematic, with junction areas and estimated wire loads (the
+shared core is not drawn yet), and comes from one run of `.ci/run` on a clean clone of
+commit bd064c3 (2026-12-20; `signoff run signoff/gopshare.toml` and `signoff run
+signoff/core.toml`, nominal corners and three fixed-seed mismatch samples at tt). Bold
+figures miss their limit; each such row stands in [signoff/pending](signoff/pending) with its
+reason. At ss_cold and ff_hot the loop bench itself fails (its operating point, and a
+time step too small at 2.96 us, both in the input switch's isolated p-well diode), so those
+loop figures are missing. Each loop run took 93 to 98 CPU-minutes beside the other jobs, and
+the CI run 110 minutes. After `make check` the full set is in `build/signoff/gopshare/spec/table.md`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Loop ser_db (sinc2, 120 periods) | >= 50 dB | 58.7 | **1.7** | **7.5** | 57.3 | loop bench, transistors with the logic in d_cosim |
-| Loop ser_db with mismatch (3 samples, tt) | >= 50 dB | 57.8 / 58.3 / 56.6 | | | | loop bench |
-| Power, analog and comparator | <= 4 mW | 2.17 mW | | | | loop bench |
-| Periods cut short at slot 9 | 0 | 0 | | | | loop bench |
-| Shared OTA DC gain over +-0.15 V | >= 50 dB | 66.8 | 53.1 | 59.7 | 59.5 | ota_gain bench |
-| Integrator 1 settling error | <= 0.2 % | 0.0038 | **0.44** | 0.084 | 0.0013 | settle bench |
-| Integrator 2 settling error | <= 0.2 % | 0.151 | 0.166 | 0.167 | 0.055 | settle bench |
-| Phase margin, integrator 1 / 2 | >= 60 deg | 78.8 / 77.8 | 64.5 / 64.7 | 76.1 / 74.2 | 71.3 / 69.8 | stability bench |
-| Phase margin, adder | >= 60 deg | 76.0 | 77.0 | 76.5 | 69.1 | stability bench |
-| CM loop margin, shared OTA / adder | >= 45 deg | 91.3 / 82.7 | 107.0 / 82.5 | 94.0 / 84.4 | 100.3 / 80.0 | stability bench |
-| Power-down current, clock stopped | <= 10 uA | | | | 1.76 | pd bench (VDDA and IBIAS; the references add 1.81) |
-| SAR: four decisions | <= 5.4 ns | 3.71 | **5.83** | 5.24 | 2.77 | sar bench |
-| SAR: codes captured right | 1 | 1 | **0** | **0** | **0** | sar bench |
-| Integrator crosstalk | <= 1000 ppm | 535 | 612 | 128 | 300 | crosstalk bench |
-| Wake-up, start-up | <= 1 us | unmet | | | | make wakeup, make startup (outside CI) |
+| Loop ser_db (sinc2, 128 running periods) | >= 50 dB | 56.2 | **bench fails** | **32.4** | **bench fails** | loop, transistors with the logic in d_cosim |
+| Loop ser_db with mismatch (3 samples, tt) | >= 50 dB | 56.7 / **47.6** / 56.7 | | | | loop |
+| Power, analog and comparator | <= 4 mW | 2.05 | | | | loop |
+| Periods cut short at slot 9 | 0 | 0 | **bench fails** | 0 | **bench fails** | loop |
+| MOSFET evaluations a period (528 MOSFETs) | <= 2.8 million | **3.08** | **bench fails** | **2.91** | **bench fails** | loop |
+| Shared OTA DC gain over +-0.15 V | >= 50 dB | 56.6 | 51.6 | 54.2 | 58.2 | ota_gain (and core_gain of the core configuration) |
+| Integrator 1 settling error | <= 0.2 % | 0.018 | **0.437** | **0.477** | 0.006 | settle |
+| Integrator 2 settling error | <= 0.2 % | 0.0007 | 0.175 | **0.212** | 0.0036 | settle |
+| Charge left by the DAC clear | <= 5 mV | 0.043 | 1.67 | 0.76 | 0.028 | settle |
+| Phase margin, integrator 1 / 2 | >= 60 deg | 79.5 / 77.4 | 64.6 / 62.8 | 77.3 / 74.1 | 77.1 / 74.9 | stability |
+| Phase margin, adder | >= 60 deg | 71.4 | 72.5 | 71.5 | 67.1 | stability |
+| CM loop margin, shared OTA / adder | >= 45 deg | 79.7 / 71.6 | 95.9 / 71.0 | 84.0 / 71.9 | 83.5 / 70.6 | stability |
+| Smallest margin of the local loops | >= 45 deg | 67.1 | 66.4 | 67.9 | 67.5 | stability |
+| Wake-up from PD release | <= 1 us | 0.53 | 0.60 | 0.55 | 0.57 | wakeup |
+| Start-up from a supply ramp | <= 1 us | 0.53 | 0.58 | 0.55 | 0.57 | startup |
+| Power-down current, every pin, clock stopped | <= 10 uA | | | | 5.68 | pd |
+| SAR: four decisions from the end of slot 3 | <= 6.95 ns | 4.16 | 6.52 | 5.97 | 3.25 | sar |
+| SAR: codes captured right | 1 | 1 | 1 | 1 | 1 | sar |
+| Adder settling in its two slots | <= 1.7 % | 0.065 | 1.68 | 0.39 | 0.60 | adder |
+| Adder current | <= 0.5 mA | 0.43 | 0.37 | 0.39 | 0.47 | adder |
+| Largest terminal voltage of a bootstrapped device, input at 1.5 FS | <= 1.6 V | 1.54 | 1.48 | 1.47 | 1.58 | soa |
+| The same at 1.32 V and -40 C | <= 1.6 V | | **1.67** | | | soa |
+| Integrator crosstalk | <= 1000 ppm | 647 | 131 | 183 | **19,564** | crosstalk |
 | SNDR from the model | >= 68 dB | not built | | | | |
-
-
-Rows not yet met stand in [signoff/pending](signoff/pending) with their best figure.
 
 ## Set-up
 
@@ -68,7 +75,7 @@ Both commands below install the Python packages of `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the logic and runs the whole modulator at tt through `signoff sim` (8 held and 128 running periods, about 82 CPU-minutes), printing its progress every 8 periods and then ser_db, power and the cut-short count |
+| `make sim` | Builds the logic and runs the whole modulator at tt through `signoff sim` (8 held and 128 running periods, about 90 CPU-minutes), printing its progress every 8 periods and then ser_db, power and the cut-short count |
 | `make check` | Runs the unit tests, then `signoff run` on each configuration in `signoff/`, side by side |
 
 Other targets: `make overload` (the transistor overload case at tt and ss_cold), `make headroom`
@@ -103,8 +110,10 @@ switch tables in `tables/`).
 | `cells/` | One block a file, hand-written SPICE; `modulator.spice` is the top level |
 | `rtl/` | Logic in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice decks and the loop bench |
-| `gopshare/` | Measurements (ser_db, settling, wake-up) with their tests in `tests/` |
+| `gopshare/` | Measurements (ser_db, settling, recovery, wake-up, device counts, the overload run length) with their tests in `tests/` |
 | `scripts/` | Table generator |
 | `tables/` | gm/ID and delay tables, generated by `scripts/gmid_tables.py` |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `signoff/` | Sign-off configurations (the modulator, of kind models, and the shared core, of kind analog), the locked limits and the pending list |
+| `crossed/` | Configuration of the crossed corners, run one bench at a time outside CI |
+| `tests/faults/` | Planted faults, each a patch that signoff applies to a copy |
 | `doc/` | Design review and design notes |
