@@ -166,7 +166,8 @@ Loop bench cost and progress
 CLK feeds only the logic, so the loop bench first made it with a digital oscillator (d_osc)
 in the event domain instead of an analog pulse and a bridge. With 500 MOSFETs, a 9-period run
 took 327 CPU-seconds at tt (44,915 Newton iterations, 2.50 million MOSFET evaluations a
-period), so 136 periods take about 82 CPU-minutes. In a 58-period overload run at tt, though,
+period), which put 136 periods at about 82 CPU-minutes; in the CI run with 528 MOSFETs they
+took 93 to 98 (Whole loop on the revised blocks, below). In a 58-period overload run at tt, though,
 one period came out 23.44 ns long instead of 25 ns: the logic counted one clock edge twice or
 lost one, while d_cosim kept reporting that ngspice's time stepped back behind its own after
 rejected time points. The periods no longer lined up with the bench's pairing, and the

@@ -57,9 +57,10 @@ First review
    * - R7
      - The loop bench cost more than signoff's 30-minute run limit
      - high
-     - At most 500 MOSFETs, minutes = 90 on the loop bench, record length set by CPU time
-     - loop bench prints cpu_s and iterations; the loop still takes about 67 CPU-minutes for
-       120 periods at tt (design notes, Loop simulation time)
+     - MOSFETs spent sparingly, minutes = 110 on the loop bench, record fixed at 136 periods
+     - loop bench prints cpu_s, iterations, time points and its MOSFET count (row
+       loop_evaluations); 136 periods took 93 to 98 CPU-minutes in the CI run on commit bd064c3
+       (design notes, Whole loop on the revised blocks)
    * - R8
      - Integrator 1 settling had no margin at ss_hot with wcs capacitors
      - medium

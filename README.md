@@ -75,7 +75,7 @@ Both commands below install the Python packages of `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the logic and runs the whole modulator at tt through `signoff sim` (8 held and 128 running periods, about 90 CPU-minutes), printing its progress every 8 periods and then ser_db, power and the cut-short count |
+| `make sim` | Builds the logic and runs the whole modulator at tt through `signoff sim` (8 held and 128 running periods; 98 CPU-minutes at tt in the CI run on commit bd064c3), printing its progress every 8 periods and then ser_db, power and the cut-short count |
 | `make check` | Runs the unit tests, then `signoff run` on each configuration in `signoff/`, side by side |
 
 Other targets: `make overload` (the transistor overload case at tt and ss_cold), `make headroom`
