@@ -9,9 +9,26 @@ PROGRESS := build/loop_progress.txt
 
 include rtl/rtl.mk
 
-.PHONY: all deps tables sim overload headroom wakeup-sweep crossed test check clean
+.PHONY: all deps layout extract layout-png tables sim overload headroom wakeup-sweep crossed test check clean
 
-all: deps cosim
+all: deps cosim extract
+
+# shared core: layout from the kit's PCells, Magic's extraction with parallel fingers merged
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py layout/pcell.py cells/core.spice cells/ota.spice cells/cmfb.spice | deps
+	$(PYTHON) layout/core.py --out $@
+
+extract: build/extracted/core_merged.spice
+
+# layout picture for the documents, committed with its generator
+layout-png: build/layout/core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PLOT_GDS=$< PLOT_PNG=doc/core_layout.png \
+	  PLOT_LYP=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp klayout -zz -r layout/plot.py
+
+build/extracted/core_merged.spice: build/layout/core.gds gopshare/fingers.py
+	signoff extract layout/extract.toml core
+	$(PYTHON) -m gopshare.fingers build/extracted/core.spice $@
 
 # Python packages of the measurements and tests
 deps: build/.deps

@@ -55,13 +55,4 @@ xznn outn pd vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xznp outn pdb vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xzc cmc pd vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* wire loads
-xw1 cmc vssa cparasitic c=5f
-xw2 ap vssa cparasitic c=2f
-xw3 an vssa cparasitic c=2f
-xw4 bp vssa cparasitic c=2f
-xw5 bn vssa cparasitic c=2f
-xw6 cam vssa cparasitic c=2f
-xw7 cbm vssa cparasitic c=2f
-
 .ends cmfb

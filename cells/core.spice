@@ -36,18 +36,4 @@ xso2pp outp ph_i2b x2p vdda sg13_lv_pmos w=96u l=0.13u ng=16 as=28.8p ad=28.8p p
 xso2nn outn ph_i2 x2n vssa sg13_lv_nmos w=48u l=0.13u ng=8 as=14.4p ad=14.4p ps=96.6u pd=96.6u
 xso2np outn ph_i2b x2n vdda sg13_lv_pmos w=96u l=0.13u ng=16 as=28.8p ad=28.8p ps=192.6u pd=192.6u
 
-* wire loads
-xw1 inp vssa cparasitic c=10f
-xw2 inn vssa cparasitic c=10f
-xw3 outp vssa cparasitic c=15f
-xw4 outn vssa cparasitic c=15f
-xw5 s1p vssa cparasitic c=5f
-xw6 s1n vssa cparasitic c=5f
-xw7 s2p vssa cparasitic c=5f
-xw8 s2n vssa cparasitic c=5f
-xw9 x1p vssa cparasitic c=5f
-xw10 x1n vssa cparasitic c=5f
-xw11 x2p vssa cparasitic c=5f
-xw12 x2n vssa cparasitic c=5f
-
 .ends core

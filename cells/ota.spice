@@ -59,12 +59,4 @@ xmgln gbn vbp vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4 as=6p ad=6p ps=40.6u pd=4
 xmptp outp vbp vdda vdda sg13_lv_pmos w=160u l=2u ng=16 as=48p ad=48p ps=320.6u pd=320.6u
 xmptn outn vbp vdda vdda sg13_lv_pmos w=160u l=2u ng=16 as=48p ad=48p ps=320.6u pd=320.6u
 
-* wire loads
-xw1 tail vssa cparasitic c=10f
-xw2 foldp vssa cparasitic c=10f
-xw3 foldn vssa cparasitic c=10f
-xw4 cmc vssa cparasitic c=5f
-xw5 gbp vssa cparasitic c=3f
-xw6 gbn vssa cparasitic c=3f
-
 .ends ota_amp

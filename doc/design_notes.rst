@@ -429,3 +429,47 @@ run of ``.ci/run`` (commit bd064c3), with 528 MOSFETs:
 The runs took 93 to 98 CPU-minutes, at the edge of the bench's 100-minute limit, because
 eight jobs share the eight cores; minutes is 110 so that a percent of load does not void a
 run, and the row loop_evaluations holds the cost itself. The whole CI run took 110 minutes.
+
+Shared core layout
+------------------
+
+``layout/core.py`` draws the core (OTA, CMFB and the integrator switches) from the kit's
+PCells, each made by KLayout in a run of its own, and reads every size from the schematic, so
+that a resized device needs no edit of the script. PMOS sit in an upper row with their gates
+toward a routing channel, NMOS in a lower row flipped about it, and the left half is the mirror
+of the right. Every terminal rises on a Metal3 jumper to a Metal4 track of its net in the
+channel, and the MIM capacitors lie over the channel, tied to their tracks by Metal5 and
+TopMetal1 tabs. The input pair is split into two halves of each device in the order A B B A
+with a dummy at each end, in an n-well of its own tied to the tail. Tap strips run along the
+outer edges of both rows (latch-up distance). Fingers are the schematic's where they are at
+most 10 um wide, else the fewest that keep them under 10 um: the cascodes went from 8 fingers
+of 15 um to 12 of 10 um.
+
+Magic extracts 376 fingers (and four dummies) from the layout. ``gopshare/fingers.py`` merges
+the fingers that share gate, bulk, source-drain pair and length into one device with ng set,
+drops the dummies and keeps every capacitor, which gives back the schematic's 58 MOSFETs, so
+the loop's device count does not change. Its netlist is the core's ``extracted`` key in both
+configurations (``make extract``; ``layout/extract.toml`` holds Magic's own extraction apart
+from that key, since ``signoff extract`` returns the project's netlist once the key is set).
+
+Failures met on the way, each from ``signoff sim signoff/gopshare.toml settle --corner ss_hot``:
+
+* The first drawing labelled every port at the left end of its track, so each n-side port
+  track crossed the whole core. x1n carried 58 fF against 34 fF on x1p, integrator 2 settled
+  to 0.51 % (0.21 % on the schematic) and dac_clear rose from 0.76 to 3.1 mV. Each port is now
+  labelled on its own track, where its devices are.
+* With that mended, integrator 2 still moved between 0.30 and 0.69 % as rows were reordered.
+  The tracks of p and n nets had different neighbours: the folding node foldn carried 5.5 fF
+  to ph_i2 and foldp 0.2 fF. A pair whose halves stay on their own sides now shares one track
+  (p left of the axis, n right of it), the input and folding nodes, which cross the axis at the
+  common centroid, get tracks of their own with empty tracks around them, and the CMFB bank
+  switches that end on the shared bottom plates were split between the two sides. The largest
+  p-n difference of any coupling is now 2.2 fF (cmc to an and ap).
+* The input nodes carried 75 fF while their reset switches sat at the ends of the lower row.
+  They now sit next to the axis, which left 25 to 28 fF.
+
+Wiring after these repairs, from the merged netlist: outp and outn 104 fF each (15 fF was
+estimated on the schematic), the folding nodes 67 to 69 fF, the tail 90 fF, cmc 99 fF and the
+input nodes 25 to 28 fF; 1.19 pF in all. About 34 fF of each output's load is the coupling
+across the wide output switches to x1 and x2 (interleaved source and drain strips), which the
+schematic's device model does not hold.
