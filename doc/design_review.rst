@@ -180,8 +180,10 @@ DAC plates saved, and a fresh clone used as a new user would.
      - Magic extracts every finger as a MOSFET, so a core drawn finger for finger would take
        the loop to about 820 MOSFETs
      - high
-     - Fewest fingers that matching allows; the loop's evaluations a period held by a row
-     - loop bench counts (row loop_evaluations); the core is not drawn yet (pending)
+     - Fingers at most 10 um wide; Magic's 376 fingers merged back into the schematic's 58
+       devices by a build step (gopshare/fingers.py) whose netlist is the core's extracted key
+     - signoff/core.toml (DRC, LVS, core_gain on the merged netlist); tests/test_fingers.py;
+       loop bench counts (row loop_evaluations)
    * - L6
      - VDS - VDSAT was negative at ff_hot and ss_hot in both OTAs
      - medium
