@@ -27,6 +27,10 @@ OVERLOAD_PERIODS = 20
 RECOVERY_PERIODS = 30
 RESET_END = 1.0e-9
 COSIM = os.path.join(ROOT, "build", "cosim", "cosim_wrap.so")
+# LOOP_DIAG=1 saves the quantizer and integrator-2 nodes too and keeps the raw file
+DIAG_NODES = ("v(xmod.ap) v(xmod.an) v(xmod.topp) v(xmod.topn) v(xmod.x2p) v(xmod.x2n) v(xmod.s2p) "
+              "v(xmod.s2n) v(xmod.ph_add) v(xmod.ph_i2) v(xmod.cmp_clk) v(xmod.smp) v(cmp_p) v(cmp_n) "
+              "v(cmp_rdy) v(xmod.vcmi) v(xmod.iadd)")
 HELD = 8                                # periods with both integrators held in reset after release
 RUNNING = 128                           # periods judged and kept for the model comparison
 
@@ -243,6 +247,9 @@ def write_deck(path, header, netlist, periods, raw, vddd, ic, overload=False):
         clk_delay=f"{RESET_END + 0.5 * SLOT:.6e}", clk_high=f"{SLOT / 2 - 50e-12:.6e}",
         slot=f"{SLOT:.6e}", reset_end=f"{RESET_END:.3e}", reset_rise=f"{RESET_END + 50e-12:.4e}",
         tstop=f"{tstop:.6e}", t_power=f"{RESET_END + 4 * SLOT + HELD * PERIOD:.6e}", raw=raw, ic=ic)
+    if os.environ.get("LOOP_DIAG"):
+        text = text.replace("\n+ i(vdda) i(vrefp)", f"\n+ {DIAG_NODES}\n+ i(vdda) i(vrefp)")
+        text = text.replace("v(xmod.s1p) v(xmod.s1n)\nrusage", f"v(xmod.s1p) v(xmod.s1n) {DIAG_NODES}\nrusage")
     with open(path, "w") as f:
         f.write(text)
     return tstop
@@ -381,7 +388,8 @@ def main():
         return
     write_periods(os.path.join(workdir, "periods.csv"), start[run], codes[run], inputs[run], cs1[run],
                   i1_end, x1, i2_end, x2)
-    os.remove(raw)
+    if not os.environ.get("LOOP_DIAG"):
+        os.remove(raw)
 
     # power of the analog blocks, comparator and drivers, with the references and bias
     power = -ivdda * vdd - irefp * 0.95 - irefn * 0.25 - ivcm * 0.6 + 10e-6 * vibias

@@ -90,21 +90,21 @@ XCA2N bn2 sn cap_cmim w=4.4u l=4.4u
 
 * input plates to vcm while adding
 * NMOS on a second bootstrapped line, ga, lifted by vcm while ph_addd is high, for the same reason
-xma0p bp0 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 30 to 60 fF through about 0.5 kohm at ss_cold
-xma0n bn0 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xma1p bp1 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xma1n bn1 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xma2p bp2 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xma2n bn2 ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xma0p bp0 ga vcm vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u ; 30 fF from a full-scale plate, about 1.5 kohm at ss_cold with bcs
+xma0n bn0 ga vcm vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xma1p bp1 ga vcm vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u ; x1 stays within 0.15 V of vcm
+xma1n bn1 ga vcm vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xma2p bp2 ga vcm vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xma2n bn2 ga vcm vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 
 * bootstrap for ga
-XCG cgt cgb cap_cmim w=7u l=7u
+XCG cgt cgb cap_cmim w=10u l=10u
 xmh1 cgb ph_adddb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmh2 cgt ga vdda cgt sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmh3 gad ph_adddb vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmh4 ga vdda gad vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmh5 ga ph_adddb cgt cgt sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; ga must be up within 0.3 ns at ss_cold, since the adder phase is only two slots
-xmh6 cgb ga vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmh5 ga ph_adddb cgt cgt sg13_lv_pmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; ga must be up within 0.3 ns at ss_cold, since the adder phase is only two slots
+xmh6 cgb ga vcm vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u ; lifts the bottom plate by vcm within 0.4 ns at ss_cold
 
 * Caf, feedback
 XCFP0 sp ap cap_cmim w=4.4u l=4.4u
