@@ -30,7 +30,8 @@ COSIM = os.path.join(ROOT, "build", "cosim", "cosim_wrap.so")
 # LOOP_DIAG=1 saves the quantizer and integrator-2 nodes too and keeps the raw file
 DIAG_NODES = ("v(xmod.ap) v(xmod.an) v(xmod.topp) v(xmod.topn) v(xmod.x2p) v(xmod.x2n) v(xmod.s2p) "
               "v(xmod.s2n) v(xmod.ph_add) v(xmod.ph_i2) v(xmod.cmp_clk) v(xmod.smp) v(cmp_p) v(cmp_n) "
-              "v(cmp_rdy) v(xmod.vcmi) v(xmod.iadd)")
+              "v(cmp_rdy) v(xmod.vcmi) v(xmod.iadd) v(xmod.xint1.gv) v(xmod.xbsp.g) v(xmod.xbsn.g) v(xmod.xbsp.bot) "
+              "v(xmod.xbsn.bot) v(vcm) v(inp) v(inn) v(xmod.ph_trkdb) v(xmod.db0) v(xmod.db7) v(xmod.dob)")
 HELD = 8                                # periods with both integrators held in reset after release
 RUNNING = 128                           # periods judged and kept for the model comparison
 
