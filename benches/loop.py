@@ -27,7 +27,7 @@ OVERLOAD_PERIODS = 20
 RECOVERY_PERIODS = 30
 RESET_END = 1.0e-9
 COSIM = os.path.join(ROOT, "build", "cosim", "cosim_wrap.so")
-# LOOP_DIAG=1 saves the quantizer and integrator-2 nodes too and keeps the raw file
+# LOOP_DIAG=1 also saves the adder, quantizer, input-switch and integrator nodes and keeps the raw file
 DIAG_NODES = ("v(xmod.ap) v(xmod.an) v(xmod.topp) v(xmod.topn) v(xmod.x2p) v(xmod.x2n) v(xmod.s2p) "
               "v(xmod.s2n) v(xmod.ph_add) v(xmod.ph_i2) v(xmod.cmp_clk) v(xmod.smp) v(cmp_p) v(cmp_n) "
               "v(cmp_rdy) v(xmod.vcmi) v(xmod.iadd) v(xmod.xint1.gv) v(xmod.xbsp.g) v(xmod.xbsn.g) v(xmod.xbsp.bot) "

@@ -103,7 +103,7 @@ xmh1 cgb ph_adddb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd
 xmh2 cgt ga vdda cgt sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmh3 gad ph_adddb vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmh4 ga vdda gad vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmh5 ga ph_adddb cgt cgt sg13_lv_pmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; ga must be up within 0.3 ns at ss_cold, since the adder phase is only two slots
+xmh5 ga ph_adddb cgt cgt sg13_lv_pmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; ga is up 0.6 ns after ph_adddb falls at ss_cold (adder bench), a third of the two-slot phase
 xmh6 cgb ga vcm vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u ; lifts the bottom plate by vcm within 0.4 ns at ss_cold
 
 * Caf, feedback
