@@ -15,19 +15,19 @@ xmbn s1n ph_trk vcmi vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u
 * NMOS on a bootstrapped line, gv, lifted by vcm while ph_i1 is high. A transmission
 * gate is 61 kohm um at 0.6 V and ss_cold (switch table), and with 40 um of PMOS its
 * 1.5 ns tail set integrator 1's settling there. The boosted NMOS is about 5 kohm um.
-xmvp up gv vcm vssa sg13_lv_nmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd=26u
-xmvn un gv vcm vssa sg13_lv_nmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd=26u
+xmvp up gv vcm vssa sg13_lv_nmos w=26u l=0.13u ng=4 as=3.9p ad=3.9p ps=30u pd=30u
+xmvn un gv vcm vssa sg13_lv_nmos w=26u l=0.13u ng=4 as=3.9p ad=3.9p ps=30u pd=30u
 
 * The line settles at about 0.8 (vdda + vcm), set by the share of cgt with the line's
 * load, to stay under the kit's 1.6 V terminal limit at ff_hot.
 * bootstrap for gv
-xch gvt gvb cap_cmim w=12.5u l=12.5u
+xch gvt gvb cap_cmim w=12.1u l=12.1u
 xmh1 gvb ph_i1b vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmh2 gvt gv vdda gvt sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmh3 gvd ph_i1b vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmh4 gv vdda gvd vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmh5 gv ph_i1b gvt gvt sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmh6 gvb gv vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmh5 gv ph_i1b gvt gvt sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=10.6u pd=10.6u
+xmh6 gvb gv vcm vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
 xwh gv vssa cparasitic c=5f
 
 * reset: output plates to vcm in slots 0-1 of a reset period, while the bottom plates

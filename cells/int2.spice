@@ -22,21 +22,21 @@ xmtnp c2n ph_i1db x1n vdda sg13_lv_pmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd
 * input plates to vcm and x2 pin switches, closed in ph_i2
 * NMOS on a bootstrapped line, gw, lifted by vcm while ph_i2 is high. The pins drive
 * 0.25 pF of the next stage, which must track during ph_i2 and sample before it ends.
-xmvp c2p gw vcm vssa sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmvn c2n gw vcm vssa sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmxp x2op gw x2p vssa sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmxn x2on gw x2n vssa sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmvp c2p gw vcm vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
+xmvn c2n gw vcm vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
+xmxp x2op gw x2p vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
+xmxn x2on gw x2n vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
 
 * The line settles at about 0.8 (vdda + vcm), set by the share of cgt with the line's
 * load, to stay under the kit's 1.6 V terminal limit at ff_hot.
 * bootstrap for gw
-xcw gwt gwb cap_cmim w=11.5u l=11.5u
+xcw gwt gwb cap_cmim w=11.55u l=11.55u
 xmw1 gwb ph_i2b vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmw2 gwt gw vdda gwt sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmw3 gwd ph_i2b vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmw4 gw vdda gwd vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmw5 gw ph_i2b gwt gwt sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmw6 gwb gw vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmw5 gw ph_i2b gwt gwt sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=10.6u pd=10.6u
+xmw6 gwb gw vcm vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
 xww gw vssa cparasitic c=5f
 
 * reset: output plates to vcm during ph_i1 of a reset period, while the bottom plates
