@@ -21,7 +21,7 @@ xmvn un gv vcm vssa sg13_lv_nmos w=26u l=0.13u ng=4 as=3.9p ad=3.9p ps=30u pd=30
 * The line settles at about 0.8 (vdda + vcm), set by the share of cgt with the line's
 * load, to stay under the kit's 1.6 V terminal limit at ff_hot.
 * bootstrap for gv
-xch gvt gvb cap_cmim w=12.1u l=12.1u
+xch gvt gvb cap_cmim w=12.6u l=12.6u
 xmh1 gvb ph_i1b vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmh2 gvt gv vdda gvt sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmh3 gvd ph_i1b vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u

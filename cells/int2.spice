@@ -30,7 +30,7 @@ xmxn x2on gw x2n vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=
 * The line settles at about 0.8 (vdda + vcm), set by the share of cgt with the line's
 * load, to stay under the kit's 1.6 V terminal limit at ff_hot.
 * bootstrap for gw
-xcw gwt gwb cap_cmim w=11.55u l=11.55u
+xcw gwt gwb cap_cmim w=12u l=12u
 xmw1 gwb ph_i2b vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmw2 gwt gw vdda gwt sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmw3 gwd ph_i2b vssa vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
