@@ -8,6 +8,8 @@
 * switch table, ss_cold: 1.6 kohm um at 0.83 V of gate drive; the boost gives about 0.9 V with
 * no body effect, so 20 um is about 70 ohm and (50 + 70) ohm x 0.55 pF = 66 ps
 xmsw out g in bot sg13_lv_nmos w=20u l=0.13u ng=4 as=3.0p ad=3.0p ps=24u pd=24u
+* The deep n-well is tied to the bottom plate as well. Tied to vdda, its junction with the
+* p-well stalled ngspice at -40 C and coupled supply noise onto the sampled node.
 xiso bot bot vssa isolbox w=12u l=8u
 
 * bootstrap capacitor
