@@ -155,7 +155,9 @@ rcmpn cmp_n 0 1meg
 rcmpr cmp_rdy 0 1meg
 cx2p x2op 0 0.25p
 cx2n x2on 0 0.25p
-.options method=gear reltol=1e-4
+* The shunt only conditions this operating point, which seeds the transient's initial
+* values: without it the point at ss_cold failed or passed as unrelated sizes changed.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 op

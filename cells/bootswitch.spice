@@ -18,7 +18,9 @@ xcb top bot cap_cmim w=14u l=14u
 
 * off phase: charge cb to vdda, gate to ground
 * short-channel devices, sized for ron x 0.3 pF under 0.3 ns at ss_cold in the 23 ns hold time
-xmn1 bot ckb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* 4 um so that it breaks the on-state latch of mp4, mn8 and mn5 with the input above vcm:
+* at 1 um the gate stayed boosted through PH_I1 at ss_hot and ss_cold
+xmn1 bot ckb vssa vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmp3 top g vdda top sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * The gate's pull-down ends on the bottom plate, which falls with the gate, so mn7 never holds
 * the whole boosted gate across it while the capacitor's plates are still high.
