@@ -86,20 +86,24 @@ xnsn x2on 0 cap_cmim w=12.9u l=12.9u
 * integrator states before the step
 .ic v(x1p)={0.6+x1_0/2} v(x1n)={0.6-x1_0/2} v(x2p)={0.6+x2_0/2} v(x2n)={0.6-x2_0/2}
 .ic v(up)={0.6+u0/2} v(un)={0.6-u0/2} v(s1p)={vcmi0} v(s1n)={vcmi0} v(s2p)={vcmi0} v(s2n)={vcmi0}
-* common-mode feedback in its steady state: cmc at vbcm, outputs and bank plates at vcm
+* common-mode feedback in its steady state: cmc at vbcm and the outputs at vcm
+* The bank plates are left to the operating point, which ties them to vcm and vbcm through
+* their precharge switches. Held there, they pulled vbcm itself up to 50 mV off.
 .ic v(xcore.cmc)={cmc0} v(xcore.outp)=0.6 v(xcore.outn)=0.6
-.ic v(xcore.xcmfb.cam)={cmc0} v(xcore.xcmfb.cbm)={cmc0}
-.ic v(xcore.xcmfb.ap)=0.6 v(xcore.xcmfb.an)=0.6 v(xcore.xcmfb.bp)=0.6 v(xcore.xcmfb.bn)=0.6
 .ic v(x2op)={0.6+x2_0/2} v(x2on)={0.6-x2_0/2} v(xint2.c2p)=0.6 v(xint2.c2n)=0.6
 
 .control
 set num_threads=1
 
-* take the CMFB reference of this corner from a short first run
+* take the CMFB reference and vcmi of this corner from a short first run
 tran 10p 50p
 let cmc_start = v(vbcm)[0]
+let vcmi_start = v(vcmi)[0]
 set cmc_value = "$&cmc_start"
+set vcmi_value = "$&vcmi_start"
 alterparam cmc0 = $cmc_value
+alterparam vcmi0 = $vcmi_value
+echo "vbcm $cmc_value, vcmi $vcmi_value"
 
 * integrator 1 steps by -2 delta and by +2 delta; x2 starts at 0 both times
 foreach case 1 2

@@ -3,19 +3,17 @@
 .subckt cmfb outp outn cmc vcm vbcm pha phab phb phbb pd pdb vdda vssa
 
 * sense capacitors
-* The sense capacitors are 7.2u x 7.2u (about 80 fF) and the bank capacitors 10.2u x 10.2u
-* (about 160 fF). Charge that the switches leave on the floating cmc side every phase
-* shifts the stored voltage by q/C of a bank, so the banks were doubled and the cmc-side
-* switches halved: at tt the output common mode sat 16 mV above vcm with 80 fF banks and
-* 1 um switches, 11 mV with 0.5 um switches alone.
+* Sense and bank capacitors are all 7.2u x 7.2u (about 80 fF). Each output sees its sense
+* capacitor and a whole bank capacitor in the differential half circuit, so the banks are
+* kept at the sense size: 160 fF banks slowed integrator 1 at ss_hot from 0.13 % to 0.41 %.
 xccp outp cmc cap_cmim w=7.2u l=7.2u
 xccn outn cmc cap_cmim w=7.2u l=7.2u
 
 * bank A: on the outputs while pha is high, precharged otherwise
 * The control-side switches sit near vbcm (0.3 V), where a PMOS never conducts, so they
 * are NMOS alone, at the smallest width that still settles a bank within a phase.
-xcap ap cam cap_cmim w=10.2u l=10.2u
-xcan an cam cap_cmim w=10.2u l=10.2u
+xcap ap cam cap_cmim w=7.2u l=7.2u
+xcan an cam cap_cmim w=7.2u l=7.2u
 xsa1n outp pha ap vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xsa1p outp phab ap vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsa2n outn pha an vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -27,9 +25,16 @@ xra2n an phab vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xra2p an pha vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xra3n cam phab refc vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
+* half-size dummies in antiphase on the floating side of each cmc-side switch
+* The channel charge that xsa3n leaves on cmc and xra3n leaves on cam would otherwise
+* shift the stored level by q/C of a bank every phase (16 mV of output common mode at tt
+* with these banks and 1 um switches).
+xda3n cmc phab cmc vssa sg13_lv_nmos w=0.25u l=0.13u as=0.075p ad=0.075p ps=1.1u pd=1.1u
+xdra3n cam pha cam vssa sg13_lv_nmos w=0.25u l=0.13u as=0.075p ad=0.075p ps=1.1u pd=1.1u
+
 * bank B: on the outputs while phb is high, precharged otherwise
-xcbp bp cbm cap_cmim w=10.2u l=10.2u
-xcbn bn cbm cap_cmim w=10.2u l=10.2u
+xcbp bp cbm cap_cmim w=7.2u l=7.2u
+xcbn bn cbm cap_cmim w=7.2u l=7.2u
 xsb1n outp phb bp vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xsb1p outp phbb bp vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xsb2n outn phb bn vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -40,6 +45,8 @@ xrb1p bp phb vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrb2n bn phbb vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xrb2p bn phb vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrb3n cbm phbb refc vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xdb3n cmc phbb cmc vssa sg13_lv_nmos w=0.25u l=0.13u as=0.075p ad=0.075p ps=1.1u pd=1.1u
+xdrb3n cbm phb cbm vssa sg13_lv_nmos w=0.25u l=0.13u as=0.075p ad=0.075p ps=1.1u pd=1.1u
 
 * power-down state
 * vbcm needs IBIAS, which is off, so the control-side plates go to vssa and the
