@@ -145,7 +145,7 @@ foreach case 1 2
     end
     reset
     tran 10p $tstop 0 200p
-    wrdata int1_{$case}_{$scale} v(x1p)-v(x1n) v(ph_i1)
+    wrdata int1_{$case}_{$scale} v(x1p)-v(x1n) v(ph_i1) (v(x1p)+v(x1n))/2
   end
 end
 
@@ -176,7 +176,7 @@ foreach case 1 2
     end
     reset
     tran 10p $tstop 0 200p
-    wrdata int2_{$case}_{$scale} v(x2p)-v(x2n) v(ph_i2)
+    wrdata int2_{$case}_{$scale} v(x2p)-v(x2n) v(ph_i2) (v(x2p)+v(x2n))/2
   end
 end
 

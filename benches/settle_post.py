@@ -17,9 +17,9 @@ def load(path):
     if not os.path.exists(path):
         raise FileNotFoundError(f"settle: {path} was not written")
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] < 4:
+    if data.ndim != 2 or data.shape[1] < 6:
         raise ValueError(f"settle: {path} is garbled")
-    return data[:, 0], data[:, 1], data[:, 3]
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
 
 
 def phase_edges(t, line):
@@ -36,8 +36,8 @@ def phase_edges(t, line):
 
 
 def case_error(workdir, name):
-    t_short, v_short, line_short = load(os.path.join(workdir, f"{name}_1"))
-    t_long, v_long, line_long = load(os.path.join(workdir, f"{name}_10"))
+    t_short, v_short, line_short, cm_short = load(os.path.join(workdir, f"{name}_1"))
+    t_long, v_long, line_long, cm_long = load(os.path.join(workdir, f"{name}_10"))
     start, end = phase_edges(t_short, line_short)
     _, end_long = phase_edges(t_long, line_long)
 
@@ -58,6 +58,12 @@ def case_error(workdir, name):
     held = 100 * abs(held_short - held_long) / abs(reference - before)
     print(f"{name}: {before * 1e3:.2f} mV -> {reference * 1e3:.2f} mV, error {error:.4f} %, "
           f"held {held_short * 1e3:.2f} mV, {held:.4f} % from the long run's")
+
+    # print the output common mode at the end of both runs, which tells a tail that the
+    # common-mode loop drags along from one in the differential loop
+    cm_end = float(measure.sample(t_short, cm_short, [end])[0])
+    cm_ref = float(measure.sample(t_long, cm_long, [end_long])[0])
+    print(f"{name}: output common mode {cm_end * 1e3:.2f} mV at the end, {cm_ref * 1e3:.2f} mV held ten times longer")
     return error
 
 
