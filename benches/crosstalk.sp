@@ -88,7 +88,8 @@ xnsn x2on 0 cap_cmim w=12.9u l=12.9u
 .ic v(up)={0.6+u0/2} v(un)={0.6-u0/2} v(s1p)={vcmi0} v(s1n)={vcmi0} v(s2p)={vcmi0} v(s2n)={vcmi0}
 * common-mode feedback in its steady state: cmc at vbcm and the outputs at vcm
 * The bank plates are left to the operating point, which ties them to vcm and vbcm through
-* their precharge switches. Held there, they pulled vbcm itself up to 50 mV off.
+* their precharge switches. Held by .ic, they dragged vbcm itself off (by 0.18 V at ff_hot),
+* so the OTA started with its CMFB sinks off balance.
 .ic v(xcore.cmc)={cmc0} v(xcore.outp)=0.6 v(xcore.outn)=0.6
 .ic v(x2op)={0.6+x2_0/2} v(x2on)={0.6-x2_0/2} v(xint2.c2p)=0.6 v(xint2.c2n)=0.6
 
