@@ -20,9 +20,9 @@ xccn outn cmc cap_cmim w=7.2u l=7.2u
 xcap ap cam cap_cmim w=7.2u l=7.2u
 xcan an cam cap_cmim w=7.2u l=7.2u
 xsa1n outp pha ap vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsa1p outp phab ap vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xsa1p outp phab ap vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=10.4u pd=10.4u
 xsa2n outn pha an vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsa2p outn phab an vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xsa2p outn phab an vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=10.4u pd=10.4u
 xsa3n cmc pha cam vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xra1n ap phab vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xra1p ap pha vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -41,9 +41,9 @@ xdra3n cam pha cam vssa sg13_lv_nmos w=0.25u l=0.13u as=0.075p ad=0.075p ps=1.1u
 xcbp bp cbm cap_cmim w=7.2u l=7.2u
 xcbn bn cbm cap_cmim w=7.2u l=7.2u
 xsb1n outp phb bp vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsb1p outp phbb bp vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xsb1p outp phbb bp vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=10.4u pd=10.4u
 xsb2n outn phb bn vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xsb2p outn phbb bn vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xsb2p outn phbb bn vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=10.4u pd=10.4u
 xsb3n cmc phb cbm vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xrb1n bp phbb vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrb1p bp phb vcm vdda sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
