@@ -473,3 +473,71 @@ estimated on the schematic), the folding nodes 67 to 69 fF, the tail 90 fF, cmc 
 input nodes 25 to 28 fF; 1.19 pF in all. About 34 fF of each output's load is the coupling
 across the wide output switches to x1 and x2 (interleaved source and drain strips), which the
 schematic's device model does not hold.
+
+Input switch that stays on
+--------------------------
+
+At ss_hot the loop read 32.4 dB with both integrators in range, and mismatch sample 2 at tt
+read 47.6 dB. Comparing the transistor record with the ideal loop period by period showed
+the adder and quantizer in agreement and integrator 1's step falling short in proportion to
+the input (-38 mV at 192 mV, -75 mV at 341 mV). The p-side input switch did not turn off
+after tracking: with its gate boosted, mn8 holds mp4's gate on the bottom plate and mn5 holds
+the bottom plate at the input, and the 1 um pull-down mn1 could not break that loop with the
+input above VCM. The input plate stayed on the input through PH_I1 (gate 1.41 to 1.64 V
+through the phase at ss_hot and ss_cold in a reduced deck of the drivers, both switches and
+integrator 1). mn1 is now 4 um: the gate then falls by slot 3.4 at every corner, soa at
+ff_hot drops to 1.56 V, and settling does not change.
+
+Operating point of the loop at ss_cold
+--------------------------------------
+
+ngspice found no operating point for the loop bench at ss_cold and named the input switch's
+isolated p-well diode. The diode is only where Newton stopped: without the isolation box the
+complaint moved to ibias, and with each switch replaced by 100 ohm the point converged, so the
+floating on-state nodes of the bootstrapped switches make the deck ill-conditioned. Whether it
+converged also flipped with unrelated device sizes. The operating-point deck, which only seeds
+the transient's initial values, now sets rshunt to 1e12 ohm, as the soa and adder benches
+already do. The deep n-well of the isolation box is tied to the bottom plate, since tied to
+VDDA its junction with the p-well stalled ngspice at -40 C.
+
+Bootstrapped lines at the high supply
+-------------------------------------
+
+The integrators' lines are a fixed share of VDDA + VCM (0.75 at tt to 0.82 at ss_cold), so
+integrator 1's line reached 1.67 V at ss_cold with 1.32 V. No clamp tied to VDDA separates the
+two supplies. A smaller capacitor alone made integrator 1 settle worse (0.461 % at ss_cold),
+because the line rose more slowly; most of the loss was the line's 1 ns rise, not its level,
+since the 2 um lift NMOS could not hold the capacitor's bottom plate. Wider lift devices (mh5
+8 um, mh6 10 um) and a capacitor of about the same size now give 1.58 V at the high supply
+and a faster line. Widening the plate switches alone (20 to 26 um) had made the line slower.
+
+CMFB banks and the settling tail
+--------------------------------
+
+Integrator 1 at ss_cold settled with a 1.8 ns tail. Three causes were found.
+
+* The settle and crosstalk benches held the CMFB bank plates in their initial conditions,
+  which pulled vbcm off its value (394 against 380 mV at ss_cold, about 0.45 against 0.27 V
+  at ff_hot). cmc started off balance and the output common mode drifted through the phase.
+  This was also the crosstalk failure at ff_hot, where x1 reached only -53 mV of its step. The
+  bank plates are now left to the operating point.
+* The output-side bank switches (1 um NMOS, 2 um PMOS) were about 30 kohm at ss_cold, so the
+  bank shared its charge over the whole phase and the output common mode, and the OTA's gain
+  with it, crept. They are now 2 um and 8 um; with an ideal CMFB the tail disappeared too.
+* The 160 fF banks load each output in the differential half circuit. Back at 80 fF,
+  integrator 1 at ss_hot went from 0.41 to 0.13 % before the switch change. The charge of the
+  cmc-side switches, which the larger banks had diluted, is now cancelled by half-size dummy
+  switches in antiphase.
+
+Removing the cascode regulation capacitors changed ss_cold by under 0.01 %, so that node is
+not the slow pole. Halving the core's output PMOS to 36 um gave 0.168 % but cut the phase
+margin at ss_cold to 54.8 degrees, so the core's switches stayed as they were.
+
+Adder at slow transistors and small passives
+--------------------------------------------
+
+At the crossing of ss and bcs passives the adder settled to 7.18 %. Its 2 um plate switches on
+a 1.25 V line needed about 0.8 ns to bring Ca0's plate to VCM, and the line was up only 1 ns
+into the 3.1 ns phase. Wider plate switches (6 and 4 um), a larger bootstrap capacitor and a
+stronger lift device give 0.92 % there. A wider CDAC sampling device, tried first, made it
+worse (1.79 %), since the top plates' held charge reaches the adder while it still moves.

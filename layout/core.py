@@ -191,13 +191,17 @@ def transform(x, y, origin, mirror_x, flip_y):
 
 # --- blocks -------------------------------------------------------------------------------
 
-def mos_geometry(device, count):
-    finger = device["w"] / count
-    pitch = device["l"] + 0.38
-    width = 0.3 + count * pitch
-    strips = [0.07 + k * pitch + 0.08 for k in range(count + 1)]
-    polys = [0.34 + k * pitch + device["l"] / 2 for k in range(count)]
-    return finger, width, strips, polys
+def mos_geometry(cell):
+    """Strips, gates and Activ of a MOS PCell as drawn: narrow fingers get a wider pitch."""
+    def boxes(layer):
+        return [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
+    strips = sorted({round((a[0] + b[0]) / 2, 4) for a, b in boxes(METAL[1])})
+    gates = boxes(GATPOLY)
+    polys = sorted({round((a[0] + b[0]) / 2, 4) for a, b in gates})
+    activ = boxes(ACTIV)
+    return {"strips": strips, "polys": polys, "poly_bottom": min(a[1] for a, b in gates),
+            "width": max(b[0] for a, b in activ), "finger": max(b[1] for a, b in activ),
+            "strip_top": max(b[1] for a, b in boxes(METAL[1]))}
 
 
 def slots_needed(width):
@@ -209,8 +213,10 @@ def draw_mos(draw, cells, device, key, first_slot, slots, row, mirror_x, base_y)
 
     Local frame: Activ from y 0 to the finger width, gate bar below, source bar above,
     the channel below. The lower row is flipped so that its channel lies above it."""
-    count = fingers(device)
-    finger, width, strips, polys = mos_geometry(device, count)
+    shape = mos_geometry(cells[key])
+    finger, width, strips, polys = shape["finger"], shape["width"], shape["strips"], shape["polys"]
+    # a finger under 0.5 um leaves no room for the drain's via pad inside the Activ
+    top = max(finger, 0.5)
     offset = 0.6 if row == "lower" else 0.0
     flip = row == "lower"
     slot_x = [first_slot * PITCH + offset + k * PITCH for k in range(slots)]
@@ -244,6 +250,10 @@ def draw_mos(draw, cells, device, key, first_slot, slots, row, mirror_x, base_y)
     # gate: poly bar across the fingers, a contact on each, Metal1 over the bar
     half = max(device["l"] / 2, 0.15)
     rect(GATPOLY, dev_x0 + polys[0] - half, -0.48, dev_x0 + polys[-1] + half, -0.18)
+    if shape["poly_bottom"] > -0.18:
+        for x in polys:
+            rect(GATPOLY, dev_x0 + x - device["l"] / 2, -0.18, dev_x0 + x + device["l"] / 2,
+                 shape["poly_bottom"] + 0.01)
     for x in polys:
         rect(CONT, dev_x0 + x - 0.08, -0.41, dev_x0 + x + 0.08, -0.25)
     rect(METAL[1], left, -0.52, right, -0.22)
@@ -252,11 +262,11 @@ def draw_mos(draw, cells, device, key, first_slot, slots, row, mirror_x, base_y)
     sources = strips[0::2]
     drains = strips[1::2]
     for x in sources:
-        rect(METAL[1], dev_x0 + x - 0.08, finger, dev_x0 + x + 0.08, finger + 0.22)
-    rect(METAL[1], left, finger + 0.22, right, finger + 0.52)
+        rect(METAL[1], dev_x0 + x - 0.08, shape["strip_top"] - 0.05, dev_x0 + x + 0.08, top + 0.22)
+    rect(METAL[1], left, top + 0.22, right, top + 0.52)
 
     # drains: odd strips through Via1 to a Metal2 bar across the middle of the Activ
-    middle = finger / 2
+    middle = top / 2
     for x in drains:
         rect(METAL[1], dev_x0 + x - 0.145, middle - 0.25, dev_x0 + x + 0.145, middle + 0.25)
         rect(VIA[1], dev_x0 + x - 0.095, middle - 0.095, dev_x0 + x + 0.095, middle + 0.095)
@@ -269,7 +279,7 @@ def draw_mos(draw, cells, device, key, first_slot, slots, row, mirror_x, base_y)
     drain_slot = inner_first[len(inner_first) // 2]
     stacks = ((gate_slot, -0.37, device["g"], True),
               (drain_slot, middle, device["d"], False),
-              (source_slot, finger + 0.37, device["s"], True))
+              (source_slot, top + 0.37, device["s"], True))
     for slot, y, net, from_metal1 in stacks:
         x = slot_x[slot]
         local_x = x if not mirror_x else 2 * centre - x
@@ -281,7 +291,7 @@ def draw_mos(draw, cells, device, key, first_slot, slots, row, mirror_x, base_y)
             draw.pad(2, px, py, 0.3, 0.5)
         draw.via(2, gx, gy)
         draw.jumpers.append((gx, gy, net, row))
-    return left, right, finger, centre - width / 2, centre + width / 2
+    return left, right, top, centre - width / 2, centre + width / 2
 
 
 def draw_tap(draw, cells, key, net, first_slot, row, base_y, height):
@@ -346,11 +356,11 @@ UPPER_RIGHT = ["ota.xmin1:2", "ota.xmin2:2", "dummy", "tap:ota.tail",
                "cmfb.xrb2p", "tap:vdda"]
 LOWER_LEFT = ["xsi1p", "xsi2p", "xsrn", "xsrd:1", "ota.xmncp", "ota.xmgp", "xso1pn", "xso2pn",
               "cmfb.xsa1n", "cmfb.xsb1n", "cmfb.xzpn", "tap:vssa", "ota.xmbfp", "ota.xmbcp",
-              "cmfb.xsa3n", "cmfb.xsb3n", "cmfb.xzc", "tap:vssa", "cmfb.xra1n", "cmfb.xrb1n",
+              "cmfb.xsa3n", "cmfb.xda3n", "cmfb.xsb3n", "cmfb.xdb3n", "cmfb.xzc", "tap:vssa", "cmfb.xra1n", "cmfb.xrb1n",
               "cmfb.xsr1n", "tap:vssa"]
 LOWER_RIGHT = ["xsi1n", "xsi2n", "xsrp", "xsrd:2", "ota.xmncn", "ota.xmgn", "xso1nn", "xso2nn",
                "cmfb.xsa2n", "cmfb.xsb2n", "cmfb.xznn", "tap:vssa", "ota.xmbfn", "ota.xmbcn",
-               "cmfb.xra3n", "cmfb.xrb3n", "cmfb.xsr2", "tap:vssa", "cmfb.xra2n", "cmfb.xrb2n",
+               "cmfb.xra3n", "cmfb.xdra3n", "cmfb.xrb3n", "cmfb.xdrb3n", "cmfb.xsr2", "tap:vssa", "cmfb.xra2n", "cmfb.xrb2n",
                "tap:vssa"]
 # capacitors over the channel, from the axis outward; the left ones mirrored
 CAPS_LEFT = ["cmfb.xccp", "cmfb.xcap", "cmfb.xcbp", "ota.xcgp"]
@@ -476,7 +486,7 @@ def build(out, pcell_folder):
                     strip_jumpers.append((row, net, outer * PITCH + offset))
                 else:
                     device = devices[name]
-                    width = mos_geometry(device, fingers(device))[1]
+                    width = mos_geometry(cells[keys[name]])["width"]
                     count = slots_needed(width)
                     first = slot - count + 1 if mirror else slot
                     extent = draw_mos(draw, cells, device, keys[name], first, count, row, mirror, base)
