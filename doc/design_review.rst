@@ -174,8 +174,10 @@ DAC plates saved, and a fresh clone used as a new user would.
      - Mid-rail switches barely conducted at 1.08 V and -40 C, and integrator 1 settled to
        0.44 % with a 1.8 ns tail
      - high
-     - Transmission gates sized for ss_cold, or NMOS switches on a shared bootstrapped line
-     - settle bench (rows settle_int1, settle_int2); soa bench (row soa)
+     - Transmission gates sized for ss_cold, or NMOS switches on a shared bootstrapped line;
+       CMFB bank switches sized for ss_cold and the banks back at 80 fF with dummy switches
+     - settle bench on the extracted core (rows settle_int1, settle_int2); soa bench (rows soa,
+       soa_cold_high_supply)
    * - L5
      - Magic extracts every finger as a MOSFET, so a core drawn finger for finger would take
        the loop to about 820 MOSFETs
@@ -225,8 +227,9 @@ Review of the revised plan
      - Bootstrapped switches exceeded the kit's 1.6 V terminal limit (2.12 V at ff_hot with
        the input at 1.5 times full scale)
      - high
-     - Bootstrap PMOS gated from the capacitor's bottom plate; boost limited
-     - soa bench at every corner (row soa)
+     - Bootstrap PMOS gated from the capacitor's bottom plate; boost limited, with wider
+       lift devices so that the lower level still rises in time
+     - soa bench at every corner (row soa) and at 1.32 V and -40 C (row soa_cold_high_supply)
    * - M2
      - No run length separates a full-scale input from a latched loop
      - high
