@@ -541,3 +541,20 @@ a 1.25 V line needed about 0.8 ns to bring Ca0's plate to VCM, and the line was 
 into the 3.1 ns phase. Wider plate switches (6 and 4 um), a larger bootstrap capacitor and a
 stronger lift device give 0.92 % there. A wider CDAC sampling device, tried first, made it
 worse (1.79 %), since the top plates' held charge reaches the adder while it still moves.
+
+Crosstalk on the extracted core
+-------------------------------
+
+On the extracted core the crosstalk bench reads 1382, 3209, 1443 and 469 ppm at tt, ss_cold,
+ss_hot and ff_hot (row crosstalk, 1000 ppm), against 215, 117, 240 and 349 ppm on the schematic
+(``signoff sim signoff/gopshare.toml crosstalk --corner C --samples 0`` on commit a443c45).
+With the extracted capacitances between each output and the far side of its output switches
+removed from the netlist (outp to x2p 19.7 fF and to x1p 14.1 fF, the same on the n side),
+ss_cold reads 101 ppm, and with the OTA input nodes' capacitances removed instead it still
+reads 3193 ppm. The coupling is the switches' own: their source and drain strips interleave
+along the whole width, about 0.135 fF per um of switch width, and it carries integrator 1's
+output step onto x2 while integrator 2 holds. The schematic's device model has no such
+capacitance. Two ways out are open: a neutralizing capacitor from each output to the opposite
+side's x node, which the layout must reach across the axis, or a cross-coupled dummy switch
+of the same structure, which tracks the coupling over process but adds devices to the loop.
+Neither is built yet, and the row stays unmet.
