@@ -558,3 +558,32 @@ capacitance. Two ways out are open: a neutralizing capacitor from each output to
 side's x node, which the layout must reach across the axis, or a cross-coupled dummy switch
 of the same structure, which tracks the coupling over process but adds devices to the loop.
 Neither is built yet, and the row stays unmet.
+
+Whole loop with the drawn core
+------------------------------
+
+One clean-clone run of ``.ci/run`` on commit 0b5edfe ran the loop bench with the merged
+extraction of the core in place of its schematic (532 MOSFETs; the core's netlist holds
+477 capacitors):
+
+* ser_db 59.0 / 56.4 / 57.4 / 58.4 dB at tt / ss_cold / ss_hot / ff_hot, and 60.1, 58.2 and
+  59.2 dB in the three mismatch samples at tt, with no period cut short. The input switch's
+  turn-off (see Input switch that stays on) took ss_hot from 32.4 to 57.4 dB and sample 2
+  from 47.6 to 58.2 dB, and the conditioned operating point let the bench run at ss_cold.
+* 5,587 CPU-seconds at tt (796,574 Newton iterations, 226,475 time points), 89 to 96
+  CPU-minutes a run at all seven; 2.98 to 3.23 million MOSFET evaluations a period against
+  the row's 2.8 million (3.08 million at tt on the schematic core in the run before). A
+  16-period run at tt on the extracted core, before the second pass on the other blocks, read
+  3.20 million and 6,058 iterations a period, against 5,827 in that earlier run.
+* Power 2.10 mW at tt.
+
+The same run found the output common mode of the shared OTA 28 to 70 mV above VCM at the end
+of the wake-up and start-up benches, at every corner, where the schematic had left 2 to 8 mV.
+In the ota_gain bench at tt the extracted core shows 70 mV of common-mode offset. Taking out
+the capacitances of cmc alone changed nothing (72 mV), and turning the CMFB banks round so
+that their Metal5 plates sit on the output side gave 64 mV. Taking out every capacitance of
+the bank nodes (ap, an, bp, bn, cam, cbm, refc) gave 10 mV. The largest of them is 22.7 fF
+between bank B's bottom-plate track (cbm) and the ph_i2b track beside it, so every phase edge
+kicks the floating plate, and bank A's plate sees only 4.2 fF from ph_i1. A quiet track between
+the bank plates and the phase lines is the repair; it is not drawn yet, and wakeup and
+startup stand in signoff/pending.

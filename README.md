@@ -30,42 +30,48 @@ The second-integrator output is brought out for the second stage of a later 2-1 
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads (the
-shared core is not drawn yet), and comes from one run of `.ci/run` on a clean clone of
-commit bd064c3 (2026-12-20; `signoff run signoff/gopshare.toml` and `signoff run
-signoff/core.toml`, nominal corners and three fixed-seed mismatch samples at tt). Bold
-figures miss their limit; each such row stands in [signoff/pending](signoff/pending) with its
-reason. At ss_cold and ff_hot the loop bench itself fails (its operating point, and a
-time step too small at 2.96 us, both in the input switch's isolated p-well diode), so those
-loop figures are missing. Each loop run took 93 to 98 CPU-minutes beside the other jobs, and
-the CI run 110 minutes. After `make check` the full set is in `build/signoff/gopshare/spec/table.md`.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 0b5edfe
+(2026-12-20, `signoff run signoff/gopshare.toml`, nominal corners and three fixed-seed
+mismatch samples at tt), except core_gain, which is from `signoff run signoff/core.toml` on
+the same clone at commit 83dfc95 (the layout fault's patch was refreshed there; nothing else
+changed). The shared core (OTA, CMFB and integrator switches) is drawn and every bench
+simulates its extracted netlist, with Magic's capacitances and its parallel fingers merged;
+every other block is a schematic with junction areas and estimated wire loads. Bold figures
+miss their limit; each such row stands in [signoff/pending](signoff/pending) with its reason.
+The loop runs took 89 to 96 CPU-minutes beside the other jobs, and the CI run 106 minutes.
+After `make check` the full set is in `build/signoff/gopshare/spec/table.md`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Loop ser_db (sinc2, 128 running periods) | >= 50 dB | 56.2 | **bench fails** | **32.4** | **bench fails** | loop, transistors with the logic in d_cosim |
-| Loop ser_db with mismatch (3 samples, tt) | >= 50 dB | 56.7 / **47.6** / 56.7 | | | | loop |
-| Power, analog and comparator | <= 4 mW | 2.05 | | | | loop |
-| Periods cut short at slot 9 | 0 | 0 | **bench fails** | 0 | **bench fails** | loop |
-| MOSFET evaluations a period (528 MOSFETs) | <= 2.8 million | **3.08** | **bench fails** | **2.91** | **bench fails** | loop |
-| Shared OTA DC gain over +-0.15 V | >= 50 dB | 56.6 | 51.6 | 54.2 | 58.2 | ota_gain (and core_gain of the core configuration) |
-| Integrator 1 settling error | <= 0.2 % | 0.018 | **0.437** | **0.477** | 0.006 | settle |
-| Integrator 2 settling error | <= 0.2 % | 0.0007 | 0.175 | **0.212** | 0.0036 | settle |
-| Charge left by the DAC clear | <= 5 mV | 0.043 | 1.67 | 0.76 | 0.028 | settle |
-| Phase margin, integrator 1 / 2 | >= 60 deg | 79.5 / 77.4 | 64.6 / 62.8 | 77.3 / 74.1 | 77.1 / 74.9 | stability |
-| Phase margin, adder | >= 60 deg | 71.4 | 72.5 | 71.5 | 67.1 | stability |
-| CM loop margin, shared OTA / adder | >= 45 deg | 79.7 / 71.6 | 95.9 / 71.0 | 84.0 / 71.9 | 83.5 / 70.6 | stability |
-| Smallest margin of the local loops | >= 45 deg | 67.1 | 66.4 | 67.9 | 67.5 | stability |
-| Wake-up from PD release | <= 1 us | 0.53 | 0.60 | 0.55 | 0.57 | wakeup |
-| Start-up from a supply ramp | <= 1 us | 0.53 | 0.58 | 0.55 | 0.57 | startup |
-| Power-down current, every pin, clock stopped | <= 10 uA | | | | 5.68 | pd |
-| SAR: four decisions from the end of slot 3 | <= 6.95 ns | 4.16 | 6.52 | 5.97 | 3.25 | sar |
+| Loop ser_db (sinc2, 128 running periods) | >= 50 dB | 59.0 | 56.4 | 57.4 | 58.4 | loop, transistors with the logic in d_cosim |
+| Loop ser_db with mismatch (3 samples, tt) | >= 50 dB | 60.1 / 58.2 / 59.2 | | | | loop |
+| Power, analog and comparator | <= 4 mW | 2.10 | | | | loop |
+| Periods cut short at slot 9 | 0 | 0 | 0 | 0 | 0 | loop |
+| MOSFET evaluations a period (532 MOSFETs) | <= 2.8 million | **3.12** | **3.23** | **2.98** | **2.98** | loop |
+| Shared OTA DC gain over +-0.15 V | >= 50 dB | 56.0 | 53.4 | 53.6 | 57.8 | ota_gain, and core_gain of the core configuration |
+| Integrator 1 settling error | <= 0.2 % | 0.0053 | 0.014 | 0.051 | 0.0046 | settle |
+| Integrator 2 settling error | <= 0.2 % | 0.040 | 0.016 | 0.022 | 0.049 | settle |
+| Charge left by the DAC clear | <= 5 mV | 2.32 | 4.42 | 3.53 | 2.22 | settle |
+| Phase margin, integrator 1 / 2 | >= 60 deg | 77.4 / 73.9 | 67.0 / 64.2 | 75.5 / 71.8 | 75.9 / 72.3 | stability |
+| Phase margin, adder | >= 60 deg | 71.4 | 72.5 | 71.6 | 67.1 | stability |
+| CM loop margin, shared OTA / adder | >= 45 deg | 89.7 / 71.6 | 97.6 / 71.0 | 93.9 / 71.9 | 91.4 / 70.6 | stability |
+| Smallest margin of the local loops | >= 45 deg | 67.2 | 66.4 | 67.9 | 67.5 | stability |
+| Wake-up from PD release | <= 1 us | **not met** | **not met** | **not met** | **not met** | wakeup: the shared OTA's output common mode ends 28 to 70 mV above VCM |
+| Start-up from a supply ramp | <= 1 us | **not met** | **not met** | **not met** | **not met** | startup: as wakeup |
+| Power-down current, every pin, clock stopped | <= 10 uA | | | | 5.56 | pd |
+| SAR: four decisions from the end of slot 3 | <= 6.95 ns | 4.16 | 6.52 | 5.97 | 3.26 | sar |
 | SAR: codes captured right | 1 | 1 | 1 | 1 | 1 | sar |
-| Adder settling in its two slots | <= 1.7 % | 0.065 | 1.68 | 0.39 | 0.60 | adder |
-| Adder current | <= 0.5 mA | 0.43 | 0.37 | 0.39 | 0.47 | adder |
-| Largest terminal voltage of a bootstrapped device, input at 1.5 FS | <= 1.6 V | 1.54 | 1.48 | 1.47 | 1.58 | soa |
-| The same at 1.32 V and -40 C | <= 1.6 V | | **1.67** | | | soa |
-| Integrator crosstalk | <= 1000 ppm | 647 | 131 | 183 | **19,564** | crosstalk |
+| Adder settling in its two slots | <= 1.7 % | 0.067 | 0.86 | 1.22 | 0.56 | adder |
+| Adder current | <= 0.5 mA | 0.43 | 0.37 | 0.40 | 0.47 | adder |
+| Largest terminal voltage of a bootstrapped device, input at 1.5 FS | <= 1.6 V | 1.45 | 1.41 | 1.39 | 1.49 | soa |
+| The same at 1.32 V and -40 C | <= 1.6 V | | 1.58 | | | soa |
+| Integrator crosstalk | <= 1000 ppm | **1382** | **3209** | **1443** | 469 | crosstalk |
 | SNDR from the model | >= 68 dB | not built | | | | |
+
+The shared core is 20,604 um2 (Magic's figure) and passes DRC and LVS; its extraction
+holds 1.21 pF of wiring capacitance.
+
+![Shared core layout](doc/core_layout.png)
 
 ## Set-up
 
@@ -75,7 +81,7 @@ Both commands below install the Python packages of `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the logic and runs the whole modulator at tt through `signoff sim` (8 held and 128 running periods; 98 CPU-minutes at tt in the CI run on commit bd064c3), printing its progress every 8 periods and then ser_db, power and the cut-short count |
+| `make sim` | Builds the logic and runs the whole modulator at tt through `signoff sim` (8 held and 128 running periods; 93 CPU-minutes at tt in the CI run on commit 0b5edfe), printing its progress every 8 periods and then ser_db, power and the cut-short count |
 | `make check` | Runs the unit tests, then `signoff run` on each configuration in `signoff/`, side by side |
 
 Other targets: `make overload` (the transistor overload case at tt and ss_cold), `make headroom`
