@@ -14,7 +14,8 @@ xmbn s1n ph_trk vcmi vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u
 * input plates to vcm during ph_i1
 * NMOS on a bootstrapped line, gv, lifted by vcm while ph_i1 is high. A transmission
 * gate is 61 kohm um at 0.6 V and ss_cold (switch table), and with 40 um of PMOS its
-* 1.5 ns tail set integrator 1's settling there. The boosted NMOS is about 5 kohm um.
+* 1.5 ns tail set integrator 1's settling there. The boosted NMOS is about 5 kohm um, so
+* 26 um is about 190 ohm, 0.1 ns on the 0.5 pF input plate.
 xmvp up gv vcm vssa sg13_lv_nmos w=26u l=0.13u ng=4 as=3.9p ad=3.9p ps=30u pd=30u
 xmvn un gv vcm vssa sg13_lv_nmos w=26u l=0.13u ng=4 as=3.9p ad=3.9p ps=30u pd=30u
 

@@ -22,6 +22,7 @@ xmtnp c2n ph_i1db x1n vdda sg13_lv_pmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd
 * input plates to vcm and x2 pin switches, closed in ph_i2
 * NMOS on a bootstrapped line, gw, lifted by vcm while ph_i2 is high. The pins drive
 * 0.25 pF of the next stage, which must track during ph_i2 and sample before it ends.
+* At about 5 kohm um when boosted, 10 um is 0.5 kohm, 0.13 ns on the 0.25 pF pin load.
 xmvp c2p gw vcm vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
 xmvn c2n gw vcm vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
 xmxp x2op gw x2p vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u

@@ -497,14 +497,17 @@ outer edges of both rows (latch-up distance). Fingers are the schematic's where 
 most 10 um wide, else the fewest that keep them under 10 um: the cascodes went from 8 fingers
 of 15 um to 12 of 10 um.
 
-Magic extracts 376 fingers (and four dummies) from the layout. ``gopshare/fingers.py`` merges
-the fingers that share gate, bulk, source-drain pair and length into one device with ng set,
-drops the dummies and keeps every capacitor, which gives back the schematic's 58 MOSFETs, so
+Magic extracts 384 fingers (and the input pair's four dummies) from the layout of commit
+0b5edfe. ``gopshare/fingers.py`` merges the fingers that share gate, bulk, source-drain pair
+and length into one device with ng set, drops the shorted dummies and keeps every capacitor,
+which gives back the schematic's 62 MOSFETs (the CMFB's four half-size dummies included), so
 the loop's device count does not change. Its netlist is the core's ``extracted`` key in both
 configurations (``make extract``; ``layout/extract.toml`` holds Magic's own extraction apart
 from that key, since ``signoff extract`` returns the project's netlist once the key is set).
 
-Failures met on the way, each from ``signoff sim signoff/gopshare.toml settle --corner ss_hot``:
+Failures met on the way, each from ``signoff sim signoff/gopshare.toml settle --corner ss_hot``
+on an intermediate layout of the working tree (none of them committed), with the CMFB of
+before the second pass:
 
 * The first drawing labelled every port at the left end of its track, so each n-side port
   track crossed the whole core. x1n carried 58 fF against 34 fF on x1p, integrator 2 settled
@@ -515,14 +518,15 @@ Failures met on the way, each from ``signoff sim signoff/gopshare.toml settle --
   to ph_i2 and foldp 0.2 fF. A pair whose halves stay on their own sides now shares one track
   (p left of the axis, n right of it), the input and folding nodes, which cross the axis at the
   common centroid, get tracks of their own with empty tracks around them, and the CMFB bank
-  switches that end on the shared bottom plates were split between the two sides. The largest
-  p-n difference of any coupling is now 2.2 fF (cmc to an and ap).
+  switches that end on the shared bottom plates were split between the two sides. In the
+  extraction of commit 0b5edfe the largest p-n difference of any coupling is 2.75 fF (cmc to
+  an 5.30 fF, to ap 8.05 fF).
 * The input nodes carried 75 fF while their reset switches sat at the ends of the lower row.
   They now sit next to the axis, which left 25 to 28 fF.
 
-Wiring after these repairs, from the merged netlist: outp and outn 104 fF each (15 fF was
-estimated on the schematic), the folding nodes 67 to 69 fF, the tail 90 fF, cmc 99 fF and the
-input nodes 25 to 28 fF; 1.19 pF in all. About 34 fF of each output's load is the coupling
+Wiring in the merged netlist of commit 0b5edfe (the one the CI run simulated): outp and
+outn 104 fF each (15 fF was estimated on the schematic), the folding nodes 67 to 68 fF, the
+tail 90 fF, cmc 110 fF and the input nodes 25 to 28 fF; 1.21 pF in all. About 34 fF of each output's load is the coupling
 across the wide output switches to x1 and x2 (interleaved source and drain strips), which the
 schematic's device model does not hold.
 

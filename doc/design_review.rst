@@ -182,7 +182,7 @@ DAC plates saved, and a fresh clone used as a new user would.
      - Magic extracts every finger as a MOSFET, so a core drawn finger for finger would take
        the loop to about 820 MOSFETs
      - high
-     - Fingers at most 10 um wide; Magic's 376 fingers merged back into the schematic's 58
+     - Fingers at most 10 um wide; Magic's 384 fingers merged back into the schematic's 62
        devices by a build step (gopshare/fingers.py) whose netlist is the core's extracted key
      - signoff/core.toml (DRC, LVS, core_gain on the merged netlist); tests/test_fingers.py;
        loop bench counts (row loop_evaluations)
