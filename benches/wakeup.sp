@@ -98,8 +98,23 @@ xadder up un x1p x1n x2p x2n ap an vcm vcmi iadd
 + ph_trkd ph_trkdb ph_ca2 ph_ca2b ph_i1 ph_i1b ph_add ph_addb ph_addd ph_adddb pd pdb add_dd add_ss adder
 
 * loads: feedback DAC on the integrator 1 input (15 x 23.8 fF), X2 pins' next stage, CDAC top plates
-xdacp s1p vcm cap_cmim w=15.4u l=15.4u
-xdacn s1n vcm cap_cmim w=15.4u l=15.4u
+* The DAC's plates close the loop as the quantizer does, with an ideal one-bit decision on
+* 2 x1 + x2 (the x1 path keeps the second-order loop stable, as the adder's does) taken at
+* the end of PH_I2, and 0.1 V on the plates from then until the next PH_TRK, when they
+* return to vcm while s1 sits at vcmi. An open chain of two integrators turns the
+* extracted core's small differential offset into x2 at the rails within 20 periods (design
+* notes, Wake-up with the drawn core); the modulator's own loop never lets it.
+* The decision is off in the operating point (fb low), where it would close a loop through
+* the capacitors of the pseudo-transient start.
+vfb fb 0 pwl(0 0 1n 0 {1n+edge} 1)
+bq q 0 v = v(fb) * tanh((2 * (v(x1p) - v(x1n)) + v(x2p) - v(x2n)) / 20m)
+bsh 0 qh i = 1m * (v(q) - v(qh)) * v(ph_i2) / {vdd}
+cqh qh 0 100f
+rqh qh 0 1g
+bdacp dacp 0 v = v(vcm) + 0.1 * v(qh) * (1 - v(ph_trk) / {vdd})
+bdacn dacn 0 v = v(vcm) - 0.1 * v(qh) * (1 - v(ph_trk) / {vdd})
+xdacp s1p dacp cap_cmim w=15.4u l=15.4u
+xdacn s1n dacn cap_cmim w=15.4u l=15.4u
 xnsp x2op 0 cap_cmim w=12.9u l=12.9u
 xnsn x2on 0 cap_cmim w=12.9u l=12.9u
 xcdp ap 0 cap_cmim w=13.5u l=13.5u

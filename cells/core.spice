@@ -36,4 +36,17 @@ xso2pp outp ph_i2b x2p vdda sg13_lv_pmos w=96u l=0.13u ng=16 as=28.8p ad=28.8p p
 xso2nn outn ph_i2 x2n vssa sg13_lv_nmos w=48u l=0.13u ng=8 as=14.4p ad=14.4p ps=96.6u pd=96.6u
 xso2np outn ph_i2b x2n vdda sg13_lv_pmos w=96u l=0.13u ng=16 as=28.8p ad=28.8p ps=192.6u pd=192.6u
 
+* neutralizing capacitors
+* An output switch that is off still couples its interleaved source and drain strips, and
+* the drawn core extracts outp to x2p 19.5 fF and outp to x1p 14.3 fF. Through them every
+* step of integrator 1 reaches the held x2 (crosstalk 1382 ppm at tt, 3209 at ss_cold) and
+* every step of integrator 2 the held x1. Equal capacitors from each output to the other
+* side's integrator output cancel that coupling for the differential signal; they add to
+* the common mode, which the CMFB holds. Sized against the extraction of the drawn core, so
+* the schematic alone, which has no such wiring, is neutralized the other way.
+xcn1p x1n outp cap_cmim w=2.9u l=2.9u
+xcn1n x1p outn cap_cmim w=2.9u l=2.9u
+xcn2p x2n outp cap_cmim w=3.34u l=3.34u
+xcn2n x2p outn cap_cmim w=3.34u l=3.34u
+
 .ends core

@@ -613,7 +613,7 @@ output step onto x2 while integrator 2 holds. The schematic's device model has n
 capacitance. Two ways out are open: a neutralizing capacitor from each output to the opposite
 side's x node, which the layout must reach across the axis, or a cross-coupled dummy switch
 of the same structure, which tracks the coupling over process but adds devices to the loop.
-Neither is built yet, and the row stays unmet.
+The first is built; see Second pass on the drawn core.
 
 Whole loop with the drawn core
 ------------------------------
@@ -640,6 +640,73 @@ the capacitances of cmc alone changed nothing (72 mV), and turning the CMFB bank
 that their Metal5 plates sit on the output side gave 64 mV. Taking out every capacitance of
 the bank nodes (ap, an, bp, bn, cam, cbm, refc) gave 10 mV. The largest of them is 22.7 fF
 between bank B's bottom-plate track (cbm) and the ph_i2b track beside it, so every phase edge
-kicks the floating plate, and bank A's plate sees only 4.2 fF from ph_i1. A quiet track between
-the bank plates and the phase lines is the repair; it is not drawn yet, and wakeup and
-startup stand in signoff/pending.
+kicks the floating plate, and bank A's plate sees only 4.2 fF from ph_i1. The repair is in
+Second pass on the drawn core.
+
+Second pass on the drawn core
+-----------------------------
+
+Figures here are from ``signoff sim signoff/gopshare.toml BENCH --corner C`` in the working
+tree, one bench at one corner, on the layout, extraction and decks of the commit that adds
+this section unless an intermediate layout is named. None of them is from a CI run.
+
+**CMFB bank plates beside phase lines.** Three layout changes, each measured with ota_gain at
+tt (ota_cm_mv, the largest output common-mode offset at the ends of both phases):
+
+* VCM, a driven quiet net, now takes the track between bank B's bottom plate (cbm) and the
+  phase lines: cbm to ph_i2b went from 22.7 to 3.1 fF, and ota_cm_mv from 70 to 19 mV.
+* The remaining 2.8 fF more from ph_i1 than from ph_i1b onto bank A's plate (cam) did not come
+  from the tracks. The upper row's jumpers sit 0.6 um off the lower row's, and the gate jumper
+  of the PMOS precharge switch xra2p (gate ph_i1) ran 29 um beside cam's jumper from the bank
+  switches below it; xrb2p's (ph_i2) did the same beside cbm's, and on the left side both beside
+  cmc's. The PMOS precharge switches now sit beyond the OTA's tail source in the upper row, so
+  the switches below them have the tail source's short jumpers to vdda, vbp and the tail as
+  neighbours. The phase and power-down lines also moved to the lowest tracks, which shortens
+  the gate jumpers of the lower row. cam now sees 0.65 fF from ph_i1 and 0.73 fF from ph_i1b,
+  and ota_cm_mv is 4.7 mV (8.1 mV on the schematic).
+* The phase lines at the lowest tracks are not what mended the offset: with the tracks in
+  their former order and the rows changed, ota_cm_mv reads 13 mV. They stay low because that
+  order gave the smaller offset.
+
+**Crosstalk: neutralizing capacitors.** x1p, x1n, x2p and x2n now have tracks of their own
+beside the outputs' track (one or two tracks away, as far as a capacitor's tab reaches; a tab
+now runs along the plate's margin to a track just beyond it), and four MIM capacitors tie
+each output to the other side's integrator outputs: outp to x1n and x2n, outn to x1p and x2p.
+Their sizes (2.9 um and 3.34 um square, 13.1 and 17.3 fF) make the opposite-side coupling
+equal to the same-side coupling in the extraction: outp to x1p 18.5 fF against 5.4 + 13.1 fF
+to x1n, outp to x2p 19.0 fF against 1.7 + 17.3 fF to x2n. The same-side couplings grew from
+14.3 and 19.5 fF because the integrator outputs' tracks now run beside the outputs'.
+Crosstalk reads 70, 398, 168 and 228 ppm at tt, ss_cold, ss_hot and ff_hot (1382, 3209, 1443
+and 469 before). The capacitors follow the MIM's +-10 % across the passives corners while the
+wiring does not, so a tenth of the coupling can return at bcs and wcs. The neutralization adds
+to the common mode, which the CMFB holds. On the schematic alone, which has no wiring, the
+capacitors couple the other way. The core grew from 20,604 to 21,872 um²
+(``signoff run signoff/core.toml``: DRC, LVS, pex and the layout fault pass).
+
+**Wake-up and start-up benches with an open loop.** With the common-mode offset mended, both
+benches still saw the output common mode 28 to 37 mV off at the end of PH_I2 once the
+8-period hold ended. Their integrators ran as an open chain: the extracted core's small
+differential offset (x1 moved about 1.7 mV a period) grew through two integrators until x2
+sat at -1.13 V differential, where the OTA's outputs leave their range and the common mode
+with them. The startup figure of 1.078 us at tt was the last sample of the record, not a
+settled value. On the schematic the chain is exactly symmetric and nothing moved. The
+modulator's quantizer never lets the integrators run away, so both benches now close the
+loop with an ideal one-bit decision on 2 x1 + x2 (the adder's weights) at the end of PH_I2,
+driving 0.1 V onto the DAC capacitors' plates until the next PH_TRK. The decision is held off
+in the operating point: with it on, the pseudo-transient start failed at ss_cold. x1 and x2
+then stay within about 170 mV, and wakeup reads 0.503 / 0.529 us at tt / ss_hot, startup
+0.503 / 0.528 / 0.529 us at tt / ss_cold / ss_hot, with the output common mode within 3 mV.
+
+**Settling margin at ss_cold.** The same layout moves integrator 1's settling error at
+ss_cold from 0.014 % (CI run on commit 0b5edfe) to 0.130 %, under the specification's 0.2 %
+but over the 0.1 % of the stretch row settle_margin_int1 (ss_hot 0.080 %, ff_hot 0.012 %,
+tt 0.018 %). The difference between the short and the long run is a 3 ns tail that follows
+the output common mode: it starts about 25 mV low when bank A connects at the start of PH_I1
+and recovers through the phase, and at ss_cold the OTA's gain depends on it. The tail is not
+from the neutralizing capacitors (0.121 % with them shrunk to 0.5 um in schematic and
+extraction alike). Over the layouts tried it moved with the common-mode dip: 0.014 % with the
+common mode ending 10 mV high (commit 1aa9efb), 0.288 % with the phase lines low and the rows
+as before (38 mV low), 0.073 % with the rows changed and the tracks as before (5 mV low, but
+ota_cm_mv 13 mV), 0.130 % as committed (11 mV low). The layout with the smallest steady-state
+offset was kept, since the wake-up row needs it; the stretch row at ss_cold is missed.
+

@@ -201,9 +201,10 @@ DAC plates saved, and a fresh clone used as a new user would.
      - medium
      - Replica bias within 5 mV of the needed sink gate voltage; adder common-mode loop with a
        DC path from any start
-     - wakeup and startup benches at every corner; ota_cm_mv and adder_cm_mv figures. Met on
-       the schematic; on the extracted core the shared OTA's output common mode ends 28 to
-       70 mV high, from a phase line beside a CMFB bank plate (pending, design notes)
+     - wakeup and startup benches at every corner; ota_cm_mv and adder_cm_mv figures. On the
+       extracted core the shared OTA's output common mode first ended 28 to 70 mV high, from
+       phase lines beside the CMFB bank plates; with the plates' neighbours changed ota_cm_mv
+       reads 4.7 mV at tt (design notes, Second pass on the drawn core)
    * - L9
      - wakeup and startup took 124 and 25 CPU-minutes, make sim printed nothing for an hour,
        and make test failed on a fresh machine

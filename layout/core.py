@@ -326,10 +326,16 @@ def draw_cap(draw, cells, key, device, origin, mirror_x):
 
 def finish_cap(draw, cap, bottom_y, top_y, bottom_net, top_net):
     local, size, y0 = cap["local"], cap["size"], cap["y0"]
-    if not (y0 - 0.3 < bottom_y < y0 + size + 0.3 and y0 + 1.3 < top_y < y0 + size - 1.3):
+    if not (y0 - 2.0 < bottom_y < y0 + size + 2.0 and y0 + 1.3 < top_y < y0 + size - 1.3):
         raise SystemExit(f"cap tabs out of reach: {bottom_net} {top_net}")
-    # bottom plate: Metal5 tab from the plate's margin, Via4 down to the track
-    draw.box(METAL[5], local(-0.6), bottom_y - 0.3, local(-1.75), bottom_y + 0.3)
+    # bottom plate: Metal5 tab from the plate's margin, Via4 down to the track; a track
+    # beyond the plate's edge is reached by running the tab along the margin to it
+    low, high = bottom_y - 0.3, bottom_y + 0.3
+    if bottom_y < y0 + 0.3:
+        high = y0 + 1.0
+    elif bottom_y > y0 + size - 0.3:
+        low = y0 + size - 1.0
+    draw.box(METAL[5], local(-0.6), low, local(-1.75), high)
     draw.via(4, local(-1.4), bottom_y)
     draw.tabs.append((local(-1.4), bottom_y, bottom_net))
     # top plate: TopMetal1 tab to a Metal5 pad beside the plate, TopVia1 and Via4
@@ -348,12 +354,12 @@ def finish_cap(draw, cap, bottom_y, top_y, bottom_net, top_net):
 # "tap:NET" is a well or substrate tap, "gap" an empty slot.
 ISLAND = ["ota.xmin1:1", "ota.xmin2:1", "dummy", "tap:ota.tail"]
 UPPER_LEFT = ISLAND + ["gap", "gap", "gap", "ota.xmptp", "xso1pp", "xso2pp", "cmfb.xsa1p", "cmfb.xsb1p",
-                       "cmfb.xzpp", "tap:vdda", "ota.xmtail:1", "ota.xmglp", "tap:vdda", "cmfb.xra1p",
-                       "cmfb.xrb1p", "cmfb.xsr1p", "tap:vdda"]
+                       "cmfb.xzpp", "tap:vdda", "cmfb.xra1p", "cmfb.xrb1p", "tap:vdda", "ota.xmtail:1",
+                       "ota.xmglp", "cmfb.xsr1p", "tap:vdda"]
 UPPER_RIGHT = ["ota.xmin1:2", "ota.xmin2:2", "dummy", "tap:ota.tail",
                "gap", "gap", "gap", "ota.xmptn", "xso1np", "xso2np", "cmfb.xsa2p", "cmfb.xsb2p",
-               "cmfb.xznp", "tap:vdda", "ota.xmtail:2", "ota.xmgln", "tap:vdda", "cmfb.xra2p",
-               "cmfb.xrb2p", "tap:vdda"]
+               "cmfb.xznp", "tap:vdda", "cmfb.xra2p", "cmfb.xrb2p", "tap:vdda", "ota.xmtail:2",
+               "ota.xmgln", "tap:vdda"]
 LOWER_LEFT = ["xsi1p", "xsi2p", "xsrn", "xsrd:1", "ota.xmncp", "ota.xmgp", "xso1pn", "xso2pn",
               "cmfb.xsa1n", "cmfb.xsb1n", "cmfb.xzpn", "tap:vssa", "ota.xmbfp", "ota.xmbcp",
               "cmfb.xsa3n", "cmfb.xda3n", "cmfb.xsb3n", "cmfb.xdb3n", "cmfb.xzc", "tap:vssa", "cmfb.xra1n", "cmfb.xrb1n",
@@ -363,19 +369,34 @@ LOWER_RIGHT = ["xsi1n", "xsi2n", "xsrp", "xsrd:2", "ota.xmncn", "ota.xmgn", "xso
                "cmfb.xra3n", "cmfb.xdra3n", "cmfb.xrb3n", "cmfb.xdrb3n", "cmfb.xsr2", "tap:vssa", "cmfb.xra2n", "cmfb.xrb2n",
                "tap:vssa"]
 # capacitors over the channel, from the axis outward; the left ones mirrored
-CAPS_LEFT = ["cmfb.xccp", "cmfb.xcap", "cmfb.xcbp", "ota.xcgp"]
-CAPS_RIGHT = ["cmfb.xccn", "cmfb.xcan", "cmfb.xcbn", "ota.xcgn"]
+CAPS_LEFT = ["cmfb.xccp", "cmfb.xcap", "cmfb.xcbp", "ota.xcgp", "xcn1p", "xcn2p"]
+CAPS_RIGHT = ["cmfb.xccn", "cmfb.xcan", "cmfb.xcbn", "ota.xcgn", "xcn1n", "xcn2n"]
 CAP_GAP = 4.0
 # Channel tracks. A pair whose halves stay on their own sides shares one track, the
 # p net left of the axis and the n net right of it, so that both see mirrored neighbours.
 # The input and folding nodes cross the axis (common centroid) and get tracks of their
 # own with empty tracks around them. Nets of the lower row alone sit at the bottom, of the
-# upper row alone at the top, and the capacitors' nets together in the middle.
-SPLIT = [("outp", "outn"), ("x1p", "x1n"), ("x2p", "x2n"), ("s1p", "s1n"), ("s2p", "s2n"),
+# upper row alone at the top, and the capacitors' nets together in the middle. The band
+# ends in VCM, a driven quiet net, so that no phase line runs beside a bank's floating
+# bottom plate (beside ph_i2b it took 22.7 fF and moved the output common mode by 60 mV).
+# The integrator outputs x1 and x2 cross the axis to reach the neutralizing capacitors on
+# the other side, so each gets a track of its own, one or two tracks from the outputs', as
+# near as the capacitors' tabs reach.
+SPLIT = [("outp", "outn"), ("s1p", "s1n"), ("s2p", "s2n"),
          ("ota.gbp", "ota.gbn"), ("cmfb.ap", "cmfb.an"), ("cmfb.bp", "cmfb.bn")]
 CROSSING = ["inp", "inn", "ota.foldp", "ota.foldn"]
-TRACKS_CAPS = [["vssa"], ["ota.gbp", "ota.gbn"], ["outp", "outn"], ["cmc"], ["cmfb.ap", "cmfb.an"],
-               ["cmfb.cam"], ["cmfb.bp", "cmfb.bn"], ["cmfb.cbm"]]
+TRACKS_CAPS = [["vssa"], ["ota.gbp", "ota.gbn"], [], ["x2p"], ["x1p"], ["outp", "outn"], ["x1n"], ["x2n"],
+               [], ["cmc"], ["cmfb.ap", "cmfb.an"],
+               ["cmfb.cam"], ["cmfb.bp", "cmfb.bn"], ["cmfb.cbm"], ["vcm"]]
+# The phase and power-down lines take the lowest tracks, so that the gate jumpers of the
+# lower row's switches are the shortest and run beside a neighbour's jumper for a
+# micrometre or two (an upper-row jumper runs beside its neighbours only as far as the
+# shorter one reaches). With ph_i1 at the ninth track, the gate jumpers of bank A's switch
+# and its dummy ran 8 um beside cam's jumpers on three sides against one for ph_i1b:
+# 2.8 fF more from ph_i1 than from ph_i1b, and 13 mV of output common mode. The quiet
+# bias lines follow, then the summing nodes.
+LOWER_FIRST = ["ph_i1", "ph_i1b", "ph_i2", "ph_i2b", "ph_rst", "ph_rstb", "pd", "pdb",
+               "vbn", "vcmi", "cmfb.refc"]
 TAP_HEIGHT = 2.0
 STRIP_OFFSET = 11.0
 STRIP_HEIGHT = 1.0
@@ -445,13 +466,15 @@ def build(out, pcell_folder):
                 return [p, n]
         return [net]
 
+    bottom = [group(net) for net in LOWER_FIRST if net in free]
+    free = [net for net in free if net not in LOWER_FIRST]
     lower = [group(net) for net in free if rows[net] == {"lower"}]
     upper = [group(net) for net in free if rows[net] == {"upper"}]
     both = [group(net) for net in free if rows[net] not in ({"lower"}, {"upper"})]
     crossing = [[]]
     for net in CROSSING:
         crossing += [[net], []]
-    tracks = lower + both[: len(both) // 2] + crossing + TRACKS_CAPS + both[len(both) // 2:] + upper
+    tracks = bottom + lower + both[: len(both) // 2] + crossing + TRACKS_CAPS + both[len(both) // 2:] + upper
     track_y = {net: TRACK_PITCH * (i + 1) for i, names in enumerate(tracks) for net in names}
     channel = TRACK_PITCH * (len(tracks) + 1)
     upper_y = channel + 0.8
