@@ -106,7 +106,9 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 .ends nsinv
 
 {ic}
-.options method=gear reltol=1e-4
+* reltol 2e-4 (five times tighter than ngspice's default): 2.55 million MOSFET evaluations a
+* period against 3.17 at 1e-4 in 16-period runs at tt (design notes, Loop cost on the drawn core)
+.options method=gear reltol=2e-4
 .control
 set num_threads=1
 * XSPICE lowers trtol from 7 to 1 for the whole circuit; keep the analog default (design notes)

@@ -405,7 +405,10 @@ at every crossing, on the circuits of commit 0b5edfe with the drawn core extract
      - **not met**
      - **not met**
 
-Every block works at every crossing. Two rows miss there as they do at the locked corners,
+The table above is from the layout of commit 0b5edfe; the benches that see the core were run
+again on the layout that followed (Second pass on the drawn core), where crosstalk, wakeup and
+startup are met at the crossings but wakeup finds no operating point at ss_cold_hv.
+On commit 0b5edfe every block worked at every crossing. Two rows missed there as they do at the locked corners,
 for the same causes on the extracted core: crosstalk (the output switches' own coupling, see
 Crosstalk on the extracted core) and wakeup and startup (the shared OTA's output common mode,
 see Whole loop with the drawn core). The earlier crossing failures are mended: the adder at
@@ -710,3 +713,84 @@ as before (38 mV low), 0.073 % with the rows changed and the tracks as before (5
 ota_cm_mv 13 mV), 0.130 % as committed (11 mV low). The layout with the smallest steady-state
 offset was kept, since the wake-up row needs it; the stretch row at ss_cold is missed.
 
+**Crossed corners on this layout.** The benches that see the core were run again at the
+crossings (``signoff sim crossed/gopshare_crossed.toml BENCH --corner C --samples 0``, outside
+CI); the other benches of the table under Crossed corners do not include the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ss_cold_hv
+     - ff_cold
+     - ff_hot_lv
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - crosstalk: carry_ppm (limit 1000)
+     - 152
+     - 1.8
+     - 284
+     - 905
+     - 409
+   * - wakeup: wakeup_us (limit 1)
+     - **no operating point**
+     - 0.478
+     - 0.529
+     - 0.553
+     - 0.528
+   * - startup: startup_us (limit 1)
+     - 0.478
+     - 0.478
+     - 0.529
+     - 0.553
+     - 0.528
+   * - ota_gain: gain_db (limit 50) / ota_cm_mv
+     - 58.1 / 3.3
+     - 58.0 / 3.9
+     - 54.3 / 6.7
+     - 53.9 / 9.5
+     - 58.2 / 10.4
+   * - settle: int1 / int2 error_pct (limit 0.2)
+     - 0.017 / 0.029
+     - 0.0055 / 0.0056
+     - 0.015 / 0.010
+     - 0.077 / 0.0086
+     - 0.021 / 0.0082
+   * - settle: dac_clear_mv (limit 5)
+     - 0.87
+     - 0.94
+     - 1.67
+     - 3.21
+     - 0.78
+   * - stability: pm_int1 / pm_int2 (limit 60)
+     - 79.4 / 76.4
+     - 78.8 / 76.2
+     - 76.4 / 73.4
+     - 66.6 / 66.0
+     - 77.9 / 74.0
+   * - stability: pm_adder / CM shared / CM adder / local
+     - 72.5 / 86.4 / 70.7 / 65.4
+     - 70.4 / 88.8 / 71.6 / 66.3
+     - 68.5 / 94.8 / 72.2 / 68.3
+     - 70.8 / 98.1 / 72.3 / 66.7
+     - 68.7 / 89.5 / 69.5 / 67.3
+
+Crosstalk at ss_cold_bcs (905 ppm) is the neutralizing capacitors' 10 % shortfall at bcs
+passives against wiring that does not follow them. The wake-up bench finds no operating point
+at ss_cold_hv: gmin and source stepping fail as they do on every corner of this deck, and the
+pseudo-transient start then fails too. The deck of the commit before, with the DAC capacitors
+tied to vcm, starts there; with the one-bit decision added it does not, with the core of either
+commit, and neither 1 Tohm on every node, a .nodeset of the decision's nodes nor taking the
+decision's timing from the logic lines instead of the drivers' outputs made it start. The
+start-up bench, which ramps the supplies from zero, runs there (0.478 us). This is a failure of
+the bench at one crossing, not a measured miss, and it is not mended.
+
+**Loop cost on the drawn core.** The row loop_evaluations (2.8 million MOSFET evaluations a
+period) was missed at every corner in the CI run on commit 0b5edfe (2.98 to 3.23 million).
+Two 16-period runs of the loop bench at tt on this layout (``LOOP_RUNNING=8 signoff sim
+signoff/gopshare.toml loop --corner tt --samples 0``, whose record is too short for ser_db, so
+the bench stops after printing its cost) read 3.17 million with reltol 1e-4 (95,286 Newton
+iterations, 20,440 accepted and 6,574 rejected time points, 636 CPU-seconds) and 2.55 million
+with reltol 2e-4 (76,690 iterations, 16,800 and 4,565 time points, 531 CPU-seconds). The loop
+deck now uses 2e-4, still five times tighter than ngspice's default. Whether ser_db moves with
+it is judged by the CI run on this commit against a full-length run at 1e-4 at tt.
