@@ -57,9 +57,15 @@ overload: all
 	done
 
 # operating-point table of both OTAs at every corner
+# The deck probes devices by their schematic names, which the merged extraction of the core
+# does not keep, so it runs on a copy of the configuration without the core's layout. The
+# extraction adds capacitors only, so the operating point is the same.
 headroom: all
+	@mkdir -p build
+	sed -e '/^layout = "build\/layout\/core.gds"$$/d' -e '/^extracted = "build\/extracted\/core_merged.spice"$$/d' \
+	  signoff/gopshare.toml > build/headroom.toml
 	@for corner in tt ss_cold ss_hot ff_hot; do \
-	  signoff sim signoff/gopshare.toml headroom --corner $$corner --samples 0 || exit 1; \
+	  signoff sim build/headroom.toml headroom --corner $$corner --samples 0 || exit 1; \
 	done
 
 # wake-up over release offsets (slot of PD release, fraction of the slot) at CORNER

@@ -463,6 +463,22 @@ the input's return the codes left the end values and x1 stayed within two steps 
 On the ideal model the logic bench's criterion is 10 periods; the transistor figure is
 recorded here and is not a row.
 
+Both corners were run again on commit 100df06, with the revised blocks and the drawn core
+(``LOOP_CASE=overload signoff sim signoff/gopshare.toml loop --corner C --samples 0``, the two
+runs of ``make overload`` side by side). recovery_periods counts the periods from the input's
+return until every later code is neither 0 nor 15 and |x1| stays within two steps (133 mV):
+
+* tt: 21 periods, with 4 detector resets in all. During the overload x1 climbed to 1.15 V
+  and fell back to about 0.25 V after periods 14 and 22 of the record; after the input's
+  return at period 28 the codes stayed at 15 apart from a single 0 and a single 1, x1 swung
+  between -0.39 and +0.52 V, and the loop stayed in range from period 49.
+* ss_cold: 8 periods, with 3 detector resets; the codes left the end values 5 periods after
+  the input's return.
+
+tt now takes longer than the 12 periods of the schematic run before the second pass, and
+longer than the model's criterion of 10; the transistor figure is not a row, and it is listed
+here as found, not mended.
+
 Whole loop on the revised blocks
 --------------------------------
 
@@ -484,6 +500,8 @@ run of ``.ci/run`` (commit bd064c3), with 528 MOSFETs:
 The runs took 93 to 98 CPU-minutes, at the edge of the bench's 100-minute limit, because
 eight jobs share the eight cores; minutes is 110 so that a percent of load does not void a
 run, and the row loop_evaluations holds the cost itself. The whole CI run took 110 minutes.
+At reltol 2e-4 the runs took 78 to 84 CPU-minutes (Second pass on the drawn core), and
+minutes is back at 100.
 
 Shared core layout
 ------------------
@@ -700,6 +718,10 @@ in the operating point: with it on, the pseudo-transient start failed at ss_cold
 then stay within about 170 mV, and wakeup reads 0.503 / 0.529 us at tt / ss_hot, startup
 0.503 / 0.528 / 0.529 us at tt / ss_cold / ss_hot, with the output common mode within 3 mV.
 
+The clean-clone CI run on commit 100df06 read the same at the locked corners: wakeup 0.503 /
+0.578 / 0.529 / 0.528 us and startup 0.503 / 0.528 / 0.529 / 0.528 us at tt / ss_cold / ss_hot
+/ ff_hot, crosstalk 70 / 398 / 168 / 228 ppm, and ota_cm_mv 5.2 / 7.6 / 9.1 / 12.9 mV.
+
 **Settling margin at ss_cold.** The same layout moves integrator 1's settling error at
 ss_cold from 0.014 % (CI run on commit 0b5edfe) to 0.130 %, under the specification's 0.2 %
 but over the 0.1 % of the stretch row settle_margin_int1 (ss_hot 0.080 %, ff_hot 0.012 %,
@@ -792,5 +814,54 @@ signoff/gopshare.toml loop --corner tt --samples 0``, whose record is too short 
 the bench stops after printing its cost) read 3.17 million with reltol 1e-4 (95,286 Newton
 iterations, 20,440 accepted and 6,574 rejected time points, 636 CPU-seconds) and 2.55 million
 with reltol 2e-4 (76,690 iterations, 16,800 and 4,565 time points, 531 CPU-seconds). The loop
-deck now uses 2e-4, still five times tighter than ngspice's default. Whether ser_db moves with
-it is judged by the CI run on this commit against a full-length run at 1e-4 at tt.
+deck now uses 2e-4, still five times tighter than ngspice's default. The clean-clone CI run
+on commit 100df06 (22:17 to 23:55) then read 2.51 / 2.60 / 2.40 / 2.45 million at tt /
+ss_cold / ss_hot / ff_hot and 2.49 to 2.52 million in the mismatch samples, 78 to 84
+CPU-minutes a run, with ser_db 60.5 / 57.4 / 58.2 / 59.2 dB and 58.9 / 60.3 / 58.7 dB in the
+samples, no period cut short and 2.10 mW at tt. Those runs also carry the new layout, so
+they do not by themselves separate the tolerance from the circuit. A full-length run at 1e-4
+at tt, started beside the CI run at the lowest priority, timed out at 48 periods and gave no
+figure. Two 16-period runs of commit 100df06 at tt with LOOP_DIAG=1 (raw files kept), one at
+each tolerance, compared at the start of every period: the same code in all 18 samples, x1
+within 0.08 mV and x2 within 0.23 mV of each other, against a quantizer step of 66.7 mV.
+
+**Operating-point headroom.** ``make headroom`` had failed since the core's extraction became
+its netlist, because the deck probes the devices by their schematic names, which the merged
+extraction does not keep. It now runs on a copy of the configuration without the core's
+layout; the extraction adds capacitors only, so the operating point is the same. The smallest
+VDS - VDSAT of any saturated device over the +-0.15 V swing (review finding L6, plan: at least
+50 mV), from ``make headroom`` on the commit that makes it run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - shared OTA: headroom_min_mv
+     - 92.2
+     - 52.0
+     - 65.7
+     - 52.7
+   * - adder OTA: adder_headroom_min_mv
+     - 100.3
+     - **45.1**
+     - 83.2
+     - **34.5**
+   * - shared OTA: ota_cm_dc_mv (DC, replica error)
+     - 0.60
+     - 1.87
+     - 2.26
+     - 4.09
+   * - shared OTA: dc_gain_db
+     - 56.7
+     - 54.2
+     - 54.4
+     - 58.3
+
+The adder's sinks (ff_hot) and NMOS cascode (ss_cold) stay short of the plan's 50 mV, as found
+in Adder at 1.08 V; its settling and gain rows are met at every corner, and the shortfall
+stands in signoff/pending under adder_headroom.
+

@@ -57,10 +57,11 @@ First review
    * - R7
      - The loop bench cost more than signoff's 30-minute run limit
      - high
-     - MOSFETs spent sparingly, minutes = 110 on the loop bench, record fixed at 136 periods
+     - MOSFETs spent sparingly, minutes = 100 on the loop bench, record fixed at 136 periods
      - loop bench prints cpu_s, iterations, time points and its MOSFET count (row
-       loop_evaluations); 136 periods took 93 to 98 CPU-minutes in the CI run on commit bd064c3
-       (design notes, Whole loop on the revised blocks)
+       loop_evaluations); 136 periods took 78 to 84 CPU-minutes and 2.40 to 2.60 million
+       evaluations a period at reltol 2e-4 in the CI run on commit 100df06 (design notes,
+       Second pass on the drawn core)
    * - R8
      - Integrator 1 settling had no margin at ss_hot with wcs capacitors
      - medium
