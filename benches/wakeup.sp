@@ -12,9 +12,11 @@ gopshare wake-up from power-down
 * asserted in slot spd of the next period, a fraction fpd past its edge, and held
 * for about hold periods. The PD pin falls a fraction frel past edge k0 - 3, so that
 * the synchronizer releases pd_a on edge k0 - 1 and the first period starts on edge
-* k0, as in the logic. The worst release of the sweep (make wakeup-sweep) is the default.
+* k0, as in the logic. The worst release of the sweep (make wakeup-sweep) is the default:
+* at tt on commit de19cb8 frel = 0.1 gave 0.5047 us at every spd, 0.5 gave 0.5041 and 0.9
+* gave 0.5034 (design notes).
 .param slot=1.5625n tclk=1.78125n td=80p edge=30p
-.param npre=4 spd=12 fpd=0.5 hold=20 frel=0.9 npost=44
+.param npre=4 spd=12 fpd=0.5 hold=20 frel=0.1 npost=44
 .param ta={tclk+(16*npre+spd+fpd)*slot}
 .param k0={16*(npre+1+hold)}
 .param trel={tclk+(k0-3+frel)*slot}

@@ -46,8 +46,13 @@ at tt and the startup bench 23 to 26, so both were make targets outside CI. Both
 real phase drivers with pulse sources at the logic's timing instead of co-simulating the
 640 MHz clock, and a run takes 5 to 7 CPU-minutes, so both run in CI at every corner. The
 sweep over release offsets (the slot of PD release and the point within it) is
-``make wakeup-sweep``; the deck's default is the offset chosen as the worst by reasoning
-(release in slot 12, 0.9 of the way through), because the sweep has not been run yet.
+``make wakeup-sweep``; the deck's default was first the offset chosen as the worst by
+reasoning (release in slot 12, 0.9 of the way through). The sweep at tt on commit de19cb8
+(``make wakeup-sweep CORNER=tt``: PD asserted in slot 0, 4, 8 or 12 and released 0.1, 0.5 or
+0.9 of the way into its slot) read 0.5047 us for every slot at 0.1, 0.5041 us at 0.5 and
+0.5034 us at 0.9: the slot of assertion does not matter, and a release early in its slot
+costs 1.3 ns more. The deck's default is now 0.1; with it ss_cold reads 0.5794 us (0.5781 us
+at 0.9 in the CI run on commit 100df06). The sweep was not run at the other corners.
 
 Power-down leakage through VCM
 ------------------------------
@@ -720,7 +725,12 @@ then stay within about 170 mV, and wakeup reads 0.503 / 0.529 us at tt / ss_hot,
 
 The clean-clone CI run on commit 100df06 read the same at the locked corners: wakeup 0.503 /
 0.578 / 0.529 / 0.528 us and startup 0.503 / 0.528 / 0.529 / 0.528 us at tt / ss_cold / ss_hot
-/ ff_hot, crosstalk 70 / 398 / 168 / 228 ppm, and ota_cm_mv 5.2 / 7.6 / 9.1 / 12.9 mV.
+/ ff_hot, crosstalk 70 / 398 / 168 / 228 ppm, and ota_cm_mv 5.2 / 7.6 / 9.1 / 12.9 mV. The
+review's finding L8 asks for the output common mode within 5 mV of VCM in steady state. The
+DC operating point meets it (ota_cm_dc_mv 0.6 to 4.1 mV, make headroom below), and so does
+the wake-up bench's end value at tt (within 3 mV); the switched steady state of the ota_gain
+bench does not at ss_cold, ss_hot and ff_hot, and it stands in signoff/pending under
+cm_switched.
 
 **Settling margin at ss_cold.** The same layout moves integrator 1's settling error at
 ss_cold from 0.014 % (CI run on commit 0b5edfe) to 0.130 %, under the specification's 0.2 %
