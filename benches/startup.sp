@@ -99,9 +99,9 @@ xadder up un x1p x1n x2p x2n ap an vcm vcmi iadd
 * The DAC's plates close the loop as the quantizer does, with an ideal one-bit decision on
 * 2 x1 + x2 (the x1 path keeps the second-order loop stable, as the adder's does) taken at
 * the end of PH_I2, and 0.1 V on the plates from then until the next PH_TRK, when they
-* return to vcm while s1 sits at vcmi. An open chain of two integrators turns the
-* extracted core's small differential offset into x2 at the rails within 20 periods (design
-* notes, Wake-up with the drawn core); the modulator's own loop never lets it.
+* return to vcm while s1 sits at vcmi. An open chain of two integrators turned the
+* extracted core's small differential offset into x2 at the rails about 30 periods after the
+* hold (design notes, Second pass on the drawn core); the modulator's own loop never lets it.
 * The decision is off in the operating point (fb low), where it would close a loop through
 * the capacitors of the pseudo-transient start.
 vfb fb 0 pwl(0 0 1n 0 {1n+edge} 1)

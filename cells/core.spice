@@ -38,14 +38,18 @@ xso2np outn ph_i2b x2n vdda sg13_lv_pmos w=96u l=0.13u ng=16 as=28.8p ad=28.8p p
 
 * neutralizing capacitors
 * An output switch that is off still couples its interleaved source and drain strips, and
-* the drawn core extracts outp to x2p 19.5 fF and outp to x1p 14.3 fF. Through them every
-* step of integrator 1 reaches the held x2 (crosstalk 1382 ppm at tt, 3209 at ss_cold) and
-* every step of integrator 2 the held x1. Equal capacitors from each output to the other
-* side's integrator output cancel that coupling for the differential signal; they add to
-* the common mode, which the CMFB holds. Sized against the extraction of the drawn core, so
-* the schematic alone, which has no such wiring, is neutralized the other way.
+* the first drawing extracted outp to x2p 19.5 fF and outp to x1p 14.3 fF. Through them
+* every step of integrator 1 reached the held x2 (crosstalk 1382 ppm at tt, 3209 at
+* ss_cold) and every step of integrator 2 the held x1. A capacitor from each output to the
+* other side's integrator output cancels that coupling for the differential signal; it adds
+* to the common mode, which the CMFB holds. Each is sized so that the opposite side's
+* coupling equals the same side's in the extraction of the drawn core (with x1 and x2 on
+* tracks beside the outputs'), at 1.5 fF/um2 and 0.04 fF/um of edge. The schematic alone,
+* which has no such wiring, is therefore neutralized the other way.
+* outp to x1p 18.5 fF, to x1n 5.4 fF of wiring: 13.1 fF
 xcn1p x1n outp cap_cmim w=2.9u l=2.9u
 xcn1n x1p outn cap_cmim w=2.9u l=2.9u
+* outp to x2p 19.0 fF, to x2n 1.7 fF of wiring: 17.3 fF
 xcn2p x2n outp cap_cmim w=3.34u l=3.34u
 xcn2n x2p outn cap_cmim w=3.34u l=3.34u
 

@@ -475,8 +475,9 @@ return until every later code is neither 0 nor 15 and |x1| stays within two step
 
 * tt: 21 periods, with 4 detector resets in all. During the overload x1 climbed to 1.15 V
   and fell back to about 0.25 V after periods 14 and 22 of the record; after the input's
-  return at period 28 the codes stayed at 15 apart from a single 0 and a single 1, x1 swung
-  between -0.39 and +0.52 V, and the loop stayed in range from period 49.
+  return at period 28 the codes stayed at 15 apart from a single 0 and a single 1, x1 fell
+  from 0.86 V and then swung between -0.39 and +0.52 V, and the loop stayed in range from
+  period 49.
 * ss_cold: 8 periods, with 3 detector resets; the codes left the end values 5 periods after
   the input's return.
 
@@ -689,7 +690,8 @@ tt (ota_cm_mv, the largest output common-mode offset at the ends of both phases)
   the switches below them have the tail source's short jumpers to vdda, vbp and the tail as
   neighbours. The phase and power-down lines also moved to the lowest tracks, which shortens
   the gate jumpers of the lower row. cam now sees 0.65 fF from ph_i1 and 0.73 fF from ph_i1b,
-  and ota_cm_mv is 4.7 mV (8.1 mV on the schematic).
+  and ota_cm_mv is 4.7 mV (8.1 mV on the schematic), before the neutralizing capacitors
+  below; with them the CI run read 5.2 mV.
 * The phase lines at the lowest tracks are not what mended the offset: with the tracks in
   their former order and the rows changed, ota_cm_mv reads 13 mV. They stay low because that
   order gave the smaller offset.
@@ -720,7 +722,7 @@ modulator's quantizer never lets the integrators run away, so both benches now c
 loop with an ideal one-bit decision on 2 x1 + x2 (the adder's weights) at the end of PH_I2,
 driving 0.1 V onto the DAC capacitors' plates until the next PH_TRK. The decision is held off
 in the operating point: with it on, the pseudo-transient start failed at ss_cold. x1 and x2
-then stay within about 170 mV, and wakeup reads 0.503 / 0.529 us at tt / ss_hot, startup
+then stay within about 170 mV at tt, and wakeup reads 0.503 / 0.529 us at tt / ss_hot, startup
 0.503 / 0.528 / 0.529 us at tt / ss_cold / ss_hot, with the output common mode within 3 mV.
 
 The clean-clone CI run on commit 100df06 read the same at the locked corners: wakeup 0.503 /
@@ -810,10 +812,11 @@ CI); the other benches of the table under Crossed corners do not include the cor
 Crosstalk at ss_cold_bcs (905 ppm) is the neutralizing capacitors' 10 % shortfall at bcs
 passives against wiring that does not follow them. The wake-up bench finds no operating point
 at ss_cold_hv: gmin and source stepping fail as they do on every corner of this deck, and the
-pseudo-transient start then fails too. The deck of the commit before, with the DAC capacitors
-tied to vcm, starts there; with the one-bit decision added it does not, with the core of either
-commit, and neither 1 Tohm on every node, a .nodeset of the decision's nodes nor taking the
-decision's timing from the logic lines instead of the drivers' outputs made it start. The
+pseudo-transient start then fails too. The deck with the DAC capacitors tied to vcm started
+there in the crossed table of commit 0b5edfe; with the one-bit decision added it does not,
+with the core of commit 1aa9efb or of this one. On this core neither 1 Tohm on every node, a
+.nodeset of the decision's nodes nor taking the decision's timing from the logic lines
+instead of the drivers' outputs made it start. The
 start-up bench, which ramps the supplies from zero, runs there (0.478 us). This is a failure of
 the bench at one crossing, not a measured miss, and it is not mended.
 

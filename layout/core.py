@@ -353,6 +353,11 @@ def finish_cap(draw, cap, bottom_y, top_y, bottom_net, top_net):
 # Each side is listed from the axis outward; the left side is drawn mirrored.
 # "tap:NET" is a well or substrate tap, "gap" an empty slot.
 ISLAND = ["ota.xmin1:1", "ota.xmin2:1", "dummy", "tap:ota.tail"]
+# The upper row's jumpers sit 0.6 um off the lower row's. The PMOS precharge switches of
+# the CMFB banks (gates ph_i1 and ph_i2) sit beyond the tail source, so that the small bank
+# switches below have the tail source's short jumpers to vdda, vbp and the tail beside their
+# cam, cbm and cmc jumpers. Above them the precharge gates' jumpers ran 29 um beside the bank
+# plates' jumpers (ph_i1 4.2 fF onto cam against 1.4 fF from ph_i1b; 0.65 against 0.73 fF now).
 UPPER_LEFT = ISLAND + ["gap", "gap", "gap", "ota.xmptp", "xso1pp", "xso2pp", "cmfb.xsa1p", "cmfb.xsb1p",
                        "cmfb.xzpp", "tap:vdda", "cmfb.xra1p", "cmfb.xrb1p", "tap:vdda", "ota.xmtail:1",
                        "ota.xmglp", "cmfb.xsr1p", "tap:vdda"]
@@ -378,7 +383,8 @@ CAP_GAP = 4.0
 # own with empty tracks around them. Nets of the lower row alone sit at the bottom, of the
 # upper row alone at the top, and the capacitors' nets together in the middle. The band
 # ends in VCM, a driven quiet net, so that no phase line runs beside a bank's floating
-# bottom plate (beside ph_i2b it took 22.7 fF and moved the output common mode by 60 mV).
+# bottom plate (beside ph_i2b it took 22.7 fF, and the output common mode offset was 70 mV
+# at tt against 19 mV with VCM between them).
 # The integrator outputs x1 and x2 cross the axis to reach the neutralizing capacitors on
 # the other side, so each gets a track of its own, one or two tracks from the outputs', as
 # near as the capacitors' tabs reach.
@@ -389,12 +395,11 @@ TRACKS_CAPS = [["vssa"], ["ota.gbp", "ota.gbn"], [], ["x2p"], ["x1p"], ["outp", 
                [], ["cmc"], ["cmfb.ap", "cmfb.an"],
                ["cmfb.cam"], ["cmfb.bp", "cmfb.bn"], ["cmfb.cbm"], ["vcm"]]
 # The phase and power-down lines take the lowest tracks, so that the gate jumpers of the
-# lower row's switches are the shortest and run beside a neighbour's jumper for a
-# micrometre or two (an upper-row jumper runs beside its neighbours only as far as the
-# shorter one reaches). With ph_i1 at the ninth track, the gate jumpers of bank A's switch
-# and its dummy ran 8 um beside cam's jumpers on three sides against one for ph_i1b:
-# 2.8 fF more from ph_i1 than from ph_i1b, and 13 mV of output common mode. The quiet
-# bias lines follow, then the summing nodes.
+# lower row's switches are the shortest, then the quiet bias lines, then the summing nodes.
+# This order is kept because it gave the smaller common-mode offset (4.7 mV at tt against
+# 13 mV with the tracks in their former order), not because it removed the coupling onto
+# the bank plates: moved alone, it raised cam's coupling to ph_i1 from 4.2 to 5.9 fF. That
+# coupling came from the upper row (see the note at the rows).
 LOWER_FIRST = ["ph_i1", "ph_i1b", "ph_i2", "ph_i2b", "ph_rst", "ph_rstb", "pd", "pdb",
                "vbn", "vcmi", "cmfb.refc"]
 TAP_HEIGHT = 2.0
