@@ -232,11 +232,14 @@ def input_source(overload):
     if not overload:
         return (f"vinp inp_s 0 sin(0.6 {AMPLITUDE / 2} {TONE_HZ} 0 0 {math.degrees(PHASE)})\n"
                 f"vinn inn_s 0 sin(0.6 {-AMPLITUDE / 2} {TONE_HZ} 0 0 {math.degrees(PHASE)})")
+    # A level that falls to zero at the end of the overload, in series with a tone that starts
+    # there from zero phase; an ngspice sine holds its offset until its delay has passed.
+    end = overload_end()
     lines = []
     for name, sign in (("inp", 1), ("inn", -1)):
-        tone = f"{sign * AMPLITUDE / 2}*sin({2 * math.pi * TONE_HZ}*time+{PHASE})"
-        lines.append(f"b{name} {name}_s 0 v = 0.6 + (time < {overload_end():.6e} ? "
-                     f"{sign * OVERLOAD_LEVEL / 2} : {tone})")
+        level = sign * OVERLOAD_LEVEL / 2
+        lines.append(f"vlevel_{name} {name}_l 0 pwl(0 {level} {end:.6e} {level} {end + 50e-12:.6e} 0)")
+        lines.append(f"vtone_{name} {name}_s {name}_l sin(0.6 {sign * AMPLITUDE / 2} {TONE_HZ} {end:.6e} 0 0)")
     return "\n".join(lines)
 
 
@@ -379,6 +382,12 @@ def main():
     codes, inputs, edges, i1_end, i2_end, x1, x2, cs1, cut, overloads = analyse(data, vdd, periods)
     start = edges - 2 * SLOT
     run = slice(HELD, periods)
+
+    # integrator states at the end of each held period: PH_I2 ends with slot 7, PH_I1 with slot 15
+    held_x1 = measure.per_period(start[:HELD] + 8 * SLOT, i1_end, x1, PERIOD)
+    held_x2 = measure.per_period(start[:HELD], i2_end, x2, PERIOD)
+    print("held_x1_mv = " + " ".join(f"{v * 1e3:.1f}" for v in held_x1))
+    print("held_x2_mv = " + " ".join(f"{v * 1e3:.1f}" for v in held_x2))
     if overload:
         # integrator 1's phase ends with slot 15, at the start of the next period
         x1_period = measure.per_period(start + 8 * SLOT, i1_end, x1, PERIOD)

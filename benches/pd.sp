@@ -18,7 +18,8 @@ gopshare power-down current
 * The run starts from uncharged capacitors and a 20 ns supply ramp, because the operating
 * point of the whole modulator does not converge at every corner.
 .param slot=1.5625n tclk=1.78125n periods=4 ramp=20n
-.param tclkstop={tclk+(2+16*periods+12.75)*slot}
+* clock pulses up to and including the edge of slot 12
+.param nclk={2+16*periods+13}
 .param tpd={tclk+(2+16*periods+14)*slot}
 .param tstop={tpd+1u}
 
@@ -41,8 +42,12 @@ rrefp vrefp_s vrefp 10
 rrefn vrefn_s vrefn 10
 rcm vcm_s vcm 10
 
-* bias current from a PMOS mirror on the bench's own supply
-* A real source is used because the biasgen parks the IBIAS pin at vdda in power-down.
+* bias current from a PMOS mirror whose sources sit at the VDDA level
+* This is the source that the pin table asks for. In power-down the bias generator pulls
+* IBIAS up to VDDA, so the mirror's output device has no drain-source voltage and carries
+* nothing. An ideal 10 uA source, or a mirror on a supply above VDDA, would instead push
+* its current through the macro into VDDA. The mirror has a bench supply of its own at
+* VDDA's voltage, so that its reference branch is not counted in the VDDA pin.
 vsrc vsrc_s 0 pwl(0 0 {ramp} {vdd})
 iref ref 0 pwl(0 0 {ramp} 10u)
 xmref ref ref vsrc_s vsrc_s sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
@@ -50,8 +55,7 @@ xmout ibias_s ref vsrc_s vsrc_s sg13_lv_pmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u p
 vibias ibias_s ibias 0
 
 * clock stopped low in slot 12, then PD
-vclk clk_run 0 pulse(0 {vddd} {tclk} 50p 50p {slot/2-50p} {slot})
-bclk clk_s 0 v = time < {tclkstop} ? v(clk_run) : 0
+vclk clk_s 0 pulse(0 {vddd} {tclk} 50p 50p {slot/2-50p} {slot} {nclk})
 rclk clk_s clk 50
 cclk clk 0 20f
 vrst rst_n 0 pwl(0 0 1n 0 1.05n {vddd})

@@ -106,7 +106,7 @@ place of the core's schematic); `make layout-png` redraws `doc/core_layout.png`.
 | PH_I2 | out | Phase of the X2 pins, for the next stage |
 | OVL | out | High for each period in which the overload detector resets both integrators (after 8 end codes in a row) |
 | VREFP, VREFN, VCM | in | References 0.95 V, 0.25 V and 0.6 V |
-| IBIAS | in | 10 uA sunk by the macro; no current in power-down |
+| IBIAS | in | 10 uA sunk by the macro. In power-down the macro pulls the pin up to VDDA, so the source must be a current source on VDDA (a PMOS mirror) or one that powers down with the macro. An ideal source, or one from a supply above VDDA, would push its current into VDDA in power-down |
 | CLK | in | 640 MHz master clock, 16 slots per conversion |
 | RST_N, PD | in | Logic reset (active low) and power-down (active high, acts at once, released on CLK); both integrators are held in reset for 8 periods after either is released, and RST_N alone leaves the analog blocks biased |
 | CODE[3:0] | out | Quantizer code, equal to the number of DAC units applied, valid from slot 10 |
