@@ -154,3 +154,71 @@ def recovery_periods(codes, x1, first, x1_limit):
     if first + last == codes.size - 1:
         return None
     return last + 1
+
+
+
+def phase_ends(t, line):
+    """Times at which a phase line at logic level starts to fall (90 % of its swing).
+
+    The logic line leads the switch gates by the drivers' delay, so a state sampled there
+    has settled and no switch has moved yet.
+    """
+    t = np.asarray(t, dtype=float)
+    line = np.asarray(line, dtype=float)
+    if t.size < 2 or t.shape != line.shape:
+        raise ValueError("waveform missing or garbled")
+    if not np.all(np.diff(t) > 0):
+        raise ValueError("time is not increasing")
+    high = line.max()
+    if not high > 0:
+        raise ValueError("phase line never rises")
+    return crossings(t, line, 0.9 * high, rising=False)
+
+
+def chain(ends, resets, events):
+    """Consecutive phase ends with no reset between them, each with the one event between them.
+
+    Returns (previous, following, event) index triples. An interval with no event or with
+    more than one fails, since the pairing would then be a guess.
+    """
+    ends = np.asarray(ends, dtype=float)
+    resets = np.asarray(resets, dtype=float)
+    events = np.asarray(events, dtype=float)
+    triples = []
+    for k in range(1, ends.size):
+        start, stop = ends[k - 1], ends[k]
+        if np.any((resets > start) & (resets < stop)):
+            continue
+        inside = np.nonzero((events > start) & (events < stop))[0]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} input events between phase ends {k - 1} and {k}")
+        triples.append((k - 1, k, int(inside[0])))
+    return triples
+
+
+def state_gain(previous, following, inputs, window):
+    """Pole of an integrator from one settled state to the next, by least squares.
+
+    following[k] = p previous[k] + g inputs[k] + c, over the pairs whose previous state lies
+    within +-window; states of both signs must be there. An ideal integrator has p = 1.
+    Returns p, g, c and the largest residual.
+    """
+    previous = np.asarray(previous, dtype=float)
+    following = np.asarray(following, dtype=float)
+    inputs = np.asarray(inputs, dtype=float)
+    if previous.ndim != 1 or not (previous.shape == following.shape == inputs.shape):
+        raise ValueError("states and inputs differ in shape")
+    if not (np.all(np.isfinite(previous)) and np.all(np.isfinite(following)) and np.all(np.isfinite(inputs))):
+        raise ValueError("a state or input is not a number")
+    inside = np.abs(previous) <= window
+    x, y, u = previous[inside], following[inside], inputs[inside]
+    if x.size < 6:
+        raise ValueError(f"only {x.size} states within +-{window} V, need 6")
+    if np.count_nonzero(x > 0.25 * window) < 2 or np.count_nonzero(x < -0.25 * window) < 2:
+        raise ValueError("the states do not span both signs")
+    design = np.column_stack([x, u, np.ones_like(x)])
+    if np.linalg.matrix_rank(design, tol=1e-6 * np.abs(design).max()) < 3 or np.linalg.cond(design) > 1e4:
+        raise ValueError("states and inputs do not vary independently")
+    (gain, input_gain, offset), *_ = np.linalg.lstsq(design, y, rcond=None)
+    residual = float(np.max(np.abs(y - design @ np.array([gain, input_gain, offset]))))
+    return float(gain), float(input_gain), float(offset), residual

@@ -194,3 +194,77 @@ def test_per_period_pairs_and_fails_on_gaps():
     assert list(measure.per_period(starts, [20.0, 45.0, 70.0], [1.0, 2.0, 3.0], 25.0)) == [1.0, 2.0, 3.0]
     with pytest.raises(ValueError):
         measure.per_period(starts, [20.0, 70.0], [1.0, 3.0], 25.0)
+
+
+
+PREVIOUS = np.array([-0.14, -0.09, -0.05, -0.01, 0.02, 0.06, 0.1, 0.13])
+INPUTS = np.array([0.06, -0.12, 0.03, 0.15, -0.08, -0.02, 0.11, -0.05])
+
+
+def test_state_gain_known_answer():
+    following = 1.08 * PREVIOUS + 0.98 * INPUTS - 0.0015
+    gain, input_gain, offset, residual = measure.state_gain(PREVIOUS, following, INPUTS, 0.15)
+    print(f"state gain {gain:.4f}, input gain {input_gain:.4f}, offset {offset * 1e3:.2f} mV")
+    assert gain == pytest.approx(1.08, abs=1e-9)
+    assert input_gain == pytest.approx(0.98, abs=1e-9)
+    assert offset == pytest.approx(-0.0015, abs=1e-9)
+    assert residual < 1e-9
+
+
+def test_state_gain_sees_a_factor_two_and_a_swap():
+    gain, _, _, _ = measure.state_gain(PREVIOUS, 2 * PREVIOUS + INPUTS, INPUTS, 0.15)
+    assert gain == pytest.approx(2.0)
+    # the state and the input swapped: the pole reads the input's gain
+    following = 1.0 * PREVIOUS + 0.5 * INPUTS
+    swapped, _, _, _ = measure.state_gain(INPUTS, following, PREVIOUS, 0.2)
+    assert swapped == pytest.approx(0.5)
+
+
+def test_state_gain_drops_states_outside_the_window():
+    previous = np.append(PREVIOUS, [0.4, -0.5])
+    inputs = np.append(INPUTS, [0.01, 0.02])
+    following = np.append(0.99 * PREVIOUS + INPUTS, [0.3, -0.2])
+    gain, _, _, _ = measure.state_gain(previous, following, inputs, 0.15)
+    assert gain == pytest.approx(0.99)
+
+
+def test_state_gain_bad_records_fail():
+    following = PREVIOUS + INPUTS
+    with pytest.raises(ValueError):
+        measure.state_gain(np.abs(PREVIOUS), following, INPUTS, 0.15)
+    with pytest.raises(ValueError):
+        measure.state_gain(PREVIOUS[:5], following[:5], INPUTS[:5], 0.15)
+    with pytest.raises(ValueError):
+        measure.state_gain(PREVIOUS, following[:-1], INPUTS, 0.15)
+    with pytest.raises(ValueError):
+        measure.state_gain(PREVIOUS, following, 0.5 * PREVIOUS, 0.15)
+    bad = PREVIOUS.copy()
+    bad[2] = math.nan
+    with pytest.raises(ValueError):
+        measure.state_gain(bad, following, INPUTS, 0.15)
+
+
+def test_phase_ends_at_the_start_of_the_fall():
+    t = np.linspace(0, 10e-9, 10001)
+    line = np.where((t > 2e-9) & (t < 5e-9), 1.2, 0.0)
+    ends = measure.phase_ends(t, line)
+    assert ends == pytest.approx([5e-9], abs=2e-12)
+    with pytest.raises(ValueError):
+        measure.phase_ends(t, np.zeros_like(t))
+    with pytest.raises(ValueError):
+        measure.phase_ends(t[::-1], line)
+
+
+def test_chain_skips_resets_and_pairs_each_input():
+    ends = [10.0, 35.0, 60.0, 85.0, 110.0]
+    events = [20.0, 45.0, 70.0, 95.0]
+    assert measure.chain(ends, [], events) == [(0, 1, 0), (1, 2, 1), (2, 3, 2), (3, 4, 3)]
+    assert measure.chain(ends, [40.0], events) == [(0, 1, 0), (2, 3, 2), (3, 4, 3)]
+
+
+def test_chain_missing_or_extra_input_fails():
+    ends = [10.0, 35.0, 60.0]
+    with pytest.raises(ValueError):
+        measure.chain(ends, [], [20.0])
+    with pytest.raises(ValueError):
+        measure.chain(ends, [], [20.0, 22.0, 45.0])
