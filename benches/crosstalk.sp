@@ -1,7 +1,9 @@
 gopshare crosstalk between the integrators
-* Integrator 1 makes its largest steps while integrator 2 integrates a zero input,
-* so any charge that the OTA's input nodes carry from one phase to the next shows
-* as a change of x2 that follows the sign of integrator 1's step.
+* Integrator 1 makes its largest steps while integrator 2 holds a zero state and then
+* integrates a zero input, so any charge carried from integrator 1 (through the OTA's
+* input nodes, or onto integrator 2's held state) shows in x2 at the end of its phase
+* with the sign of integrator 1's step. x2 is read there because the x2 node floats
+* between phases and follows its neighbours without its integrating capacitor's charge.
 .include ../cells/core.spice
 .include ../cells/ota.spice
 .include ../cells/cmfb.spice
@@ -65,7 +67,7 @@ radd vdda iadd 20k
 xint1 up un s1p s1n x1p x1n vcm vcmi ph_trk ph_i1 ph_i1b 0 vdda vdda 0 int1
 xdac s1p s1n db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14
 + dob vrefp vrefn vdda 0 dac15
-xcore s1p s1n x1p x1n s2p s2n x2p x2n vcmi vcm ph_i1 ph_i1b ph_i2 ph_i2b ph_rst ph_rstb
+xcore s1p s1n x1p x1n s2p s2n x2p x2n vcmi vcm ph_i1d ph_i1db ph_i2 ph_i2b ph_rst ph_rstb
 + pd pdb vbp vbpc vbnc vbcm vdda 0 core
 xint2 zin zin s2p s2n x2p x2n x2op x2on vcm vcmi ph_i1 ph_i1d ph_i1db ph_i2 ph_i2b 0 vdda vdda 0 int2
 rzin vcm zin 10
@@ -86,6 +88,7 @@ xnsn x2on 0 cap_cmim w=12.9u l=12.9u
 * integrator states before the step
 .ic v(x1p)={0.6+x1_0/2} v(x1n)={0.6-x1_0/2} v(x2p)={0.6+x2_0/2} v(x2n)={0.6-x2_0/2}
 .ic v(up)={0.6+u0/2} v(un)={0.6-u0/2} v(s1p)={vcmi0} v(s1n)={vcmi0} v(s2p)={vcmi0} v(s2n)={vcmi0}
+.ic v(xint1.i1p)={vcmi0} v(xint1.i1n)={vcmi0} v(xint2.i2p)={vcmi0} v(xint2.i2n)={vcmi0}
 * common-mode feedback in its steady state: cmc at vbcm and the outputs at vcm
 * The bank plates are left to the operating point, which ties them to vcm and vbcm through
 * their precharge switches. Held by .ic, they dragged vbcm itself off (by 0.18 V at ff_hot),
@@ -131,11 +134,10 @@ foreach case 1 2
   let x2d = v(x2p) - v(x2n)
   meas tran x1a find x1d at=2.9n
   meas tran x1b find x1d at=14n
-  meas tran x2a find x2d at=15.4n
   meas tran t2end when v(ph_i2)=0.5 fall=1
   meas tran x2b find x2d at=$&t2end
   let dx1 = x1b - x1a
-  let dx2 = x2b - x2a
+  let dx2 = x2b
   if $case = 1
     set dx1_1 = "$&dx1"
     set dx2_1 = "$&dx2"
@@ -144,7 +146,7 @@ foreach case 1 2
     set dx2_2 = "$&dx2"
   end
 end
-echo "x1 steps $dx1_1 $dx1_2, x2 changes $dx2_1 $dx2_2"
+echo "x1 steps $dx1_1 $dx1_2, x2 at the end of its phase $dx2_1 $dx2_2"
 let carry_ppm = 1e6 * abs($dx2_1 - ($dx2_2)) / abs($dx1_1 - ($dx1_2))
 print carry_ppm
 .endc

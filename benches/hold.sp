@@ -92,8 +92,8 @@ vzi2 l_zi2 0 pwl(0 0 {t0+9*slot} 0 {t0+9*slot+edge} {vdd} {t0+16*slot} {vdd} {t0
 + {t0+period+16*slot+edge} 0 {tr8+9*slot} 0 {tr8+9*slot+edge} {vdd} {tr8+16*slot} {vdd}
 + {tr8+16*slot+edge} 0)
 
-* the modulator's blocks but its quantizer, whose floating nodes leave ngspice with no
-* operating point at ss_cold; the adder drives the quantizer's sampling capacitance instead
+* the modulator's blocks but its quantizer, as in the loop bench's operating point; the adder
+* drives the quantizer's sampling capacitance instead
 xdrv l_rst l_trk l_i2 l_add l_ca2 l_i1 l_low l_low l_low l_low l_low l_low l_low l_daco l_low
 + l_dac l_dac l_dac l_dac l_dac l_dac l_dac l_dac l_low l_low l_low l_low l_low l_low l_low
 + ph_rst ph_rstb ph_trk ph_trkb ph_trkd ph_trkdb ph_i2 ph_i2b ph_add ph_addb ph_addd ph_adddb
@@ -106,7 +106,7 @@ xbsn inn un ph_trkdb vdda 0 bootswitch
 xint1 up un s1p s1n x1p x1n vcm vcmi ph_trk ph_i1 ph_i1b zi1 zi1b vdda 0 int1
 xdac s1p s1n db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14
 + dob vrefp vrefn vdda 0 dac15
-xcore s1p s1n x1p x1n s2p s2n x2p x2n vcmi vcm ph_i1 ph_i1b ph_i2 ph_i2b ph_rst ph_rstb
+xcore s1p s1n x1p x1n s2p s2n x2p x2n vcmi vcm ph_i1d ph_i1db ph_i2 ph_i2b ph_rst ph_rstb
 + pd pdb vbp vbpc vbnc vbcm vdda 0 core
 xint2 x1p x1n s2p s2n x2p x2n x2op x2on vcm vcmi ph_i1 ph_i1d ph_i1db ph_i2 ph_i2b zi2 zi2b vdda 0 int2
 xadd up un x1p x1n x2p x2n ap an vcm vcmi iadd
@@ -126,6 +126,7 @@ xnsn x2on 0 cap_cmim w=12.9u l=12.9u
 * The operating point starts from these states; at ss_cold it is not found without them.
 .ic v(x1p)=0.6 v(x1n)=0.6 v(x2p)=0.6 v(x2n)=0.6 v(up)=0.6 v(un)=0.6
 .ic v(s1p)=0.3 v(s1n)=0.3 v(s2p)=0.3 v(s2n)=0.3
+.ic v(xint1.i1p)=0.3 v(xint1.i1n)=0.3 v(xint2.i2p)=0.3 v(xint2.i2n)=0.3
 .ic v(xcore.outp)=0.6 v(xcore.outn)=0.6 v(x2op)=0.6 v(x2on)=0.6 v(xint2.c2p)=0.6 v(xint2.c2n)=0.6
 .csparam tstop={tstop}
 

@@ -75,7 +75,7 @@ xbsn inn un ph_trkdb vdda 0 bootswitch
 xint1 up un s1p s1n x1p x1n vcm vcmi ph_trk ph_i1 ph_i1b 0 vdda vdda 0 int1
 xdac s1p s1n db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14
 + dob vrefp vrefn vdda 0 dac15
-xcore s1p s1n x1p x1n s2p s2n x2p x2n vcmi vcm ph_i1 ph_i1b ph_i2 ph_i2b ph_rst ph_rstb
+xcore s1p s1n x1p x1n s2p s2n x2p x2n vcmi vcm ph_i1d ph_i1db ph_i2 ph_i2b ph_rst ph_rstb
 + pd pdb vbp vbpc vbnc vbcm vdda 0 core
 xint2 x1p x1n s2p s2n x2p x2n x2op x2on vcm vcmi ph_i1 ph_i1d ph_i1db ph_i2 ph_i2b 0 vdda vdda 0 int2
 
@@ -92,6 +92,7 @@ xnsn x2on 0 cap_cmim w=12.9u l=12.9u
 * integrator states before the step
 .ic v(x1p)={0.6+x1_0/2} v(x1n)={0.6-x1_0/2} v(x2p)={0.6+x2_0/2} v(x2n)={0.6-x2_0/2}
 .ic v(up)={0.6+u0/2} v(un)={0.6-u0/2} v(s1p)={vcmi0} v(s1n)={vcmi0} v(s2p)={vcmi0} v(s2n)={vcmi0}
+.ic v(xint1.i1p)={vcmi0} v(xint1.i1n)={vcmi0} v(xint2.i2p)={vcmi0} v(xint2.i2n)={vcmi0}
 * common-mode feedback in its steady state: cmc at vbcm and the outputs at vcm
 * The bank plates are left to the operating point, which ties them to vcm and vbcm through
 * their precharge switches. Held by .ic, they dragged vbcm itself off (by 0.18 V at ff_hot),

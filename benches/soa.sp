@@ -70,6 +70,9 @@ vrn vrefn 0 0.25
 * The quantizer's top plates and the bootstrap nodes float at DC, so every node gets 1 Tohm
 * (under 1 pA at these levels) to let the operating point converge at every corner.
 .options method=gear reltol=1e-4 rshunt=1e12
+* The integrating capacitors' own plates float outside their phases; at ss_cold the
+* operating point is not found unless they start from the summing nodes' level.
+.ic v(xint1.i1p)=0.3 v(xint1.i1n)=0.3 v(xint2.i2p)=0.3 v(xint2.i2n)=0.3
 
 .control
 set num_threads=1

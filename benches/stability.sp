@@ -40,21 +40,25 @@ vt2n x2nc x2n dc 0 ac 0
 it2p 0 x2pc dc 0 ac 0
 it2n 0 x2nc dc 0 ac 0
 
-* integrator 1 network: Cs1, Ci1, DAC and offset plates, x1 loads Cs2 and Ca1
+* integrator 1 network: Cs1, Ci1 through its plate switch, DAC and offset plates, x1 loads Cs2 and Ca1
 xcs1p s1p vcm cap_cmim w=18.2u l=18.2u
 xcs1n s1n vcm cap_cmim w=18.2u l=18.2u
-xci1p s1p x1p cap_cmim w=18.2u l=18.2u
-xci1n s1n x1n cap_cmim w=18.2u l=18.2u
+xci1p i1p x1p cap_cmim w=18.2u l=18.2u
+xci1n i1n x1n cap_cmim w=18.2u l=18.2u
+xsi1p i1p ph_i1 s1p 0 sg13_lv_nmos w=30u l=0.13u ng=4 as=4.5p ad=4.5p ps=34u pd=34u
+xsi1n i1n ph_i1 s1n 0 sg13_lv_nmos w=30u l=0.13u ng=4 as=4.5p ad=4.5p ps=34u pd=34u
 xcd1p s1p vcm cap_cmim w=18.8u l=18.8u
 xcd1n s1n vcm cap_cmim w=18.8u l=18.8u
 xl1p x1p 0 cap_cmim w=13.1u l=13.1u
 xl1n x1n 0 cap_cmim w=13.1u l=13.1u
 
-* integrator 2 network: Cs2, Ci2, x2 loads from the pin and Ca2
+* integrator 2 network: Cs2, Ci2 through its plate switch, x2 loads from the pin and Ca2
 xcs2p s2p vcm cap_cmim w=11.5u l=11.5u
 xcs2n s2n vcm cap_cmim w=11.5u l=11.5u
-xci2p s2p x2p cap_cmim w=11.5u l=11.5u
-xci2n s2n x2n cap_cmim w=11.5u l=11.5u
+xci2p i2p x2p cap_cmim w=11.5u l=11.5u
+xci2n i2n x2n cap_cmim w=11.5u l=11.5u
+xsi2p i2p ph_i2 s2p 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=1.8p ad=1.8p ps=15u pd=15u
+xsi2n i2n ph_i2 s2n 0 sg13_lv_nmos w=12u l=0.13u ng=2 as=1.8p ad=1.8p ps=15u pd=15u
 xl2p x2p 0 cap_cmim w=13.6u l=13.6u
 xl2n x2n 0 cap_cmim w=13.6u l=13.6u
 
@@ -62,7 +66,8 @@ xl2n x2n 0 cap_cmim w=13.6u l=13.6u
 * The SC CMFB and the floating integrator nodes have no DC path. 10 Mohm
 * elements give them the voltages they reach in operation and vanish above
 * 1 MHz: cmc gets vbcm plus the output common-mode error, as the CMFB settles
-* to, and each integrator is closed at DC by a unity-gain path.
+* to, and each integrator is closed at DC by a unity-gain path. The integrating plates
+* follow their summing nodes at DC while their switches are open.
 bcm cmdc 0 v = v(vbcm) + (v(xcore.outp) + v(xcore.outn))/2 - v(vcm)
 rcmdc cmdc xcore.cmc 10meg
 bf1p f1p 0 v = v(vcmi) + (v(x1p) - v(x1n))/2
@@ -73,6 +78,10 @@ rf1p f1p s1p 10meg
 rf1n f1n s1n 10meg
 rf2p f2p s2p 10meg
 rf2n f2n s2n 10meg
+rfi1p i1p s1p 10meg
+rfi1n i1n s1n 10meg
+rfi2p i2p s2p 10meg
+rfi2n i2n s2n 10meg
 rx1p x1p vcm 10meg
 rx1n x1n vcm 10meg
 rx2p x2p vcm 10meg

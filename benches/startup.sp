@@ -88,7 +88,7 @@ xcclk cmp_clk 0 cap_cmim w=3.6u l=3.6u
 * OTA's input common mode, which capacitors alone would leave floating.
 xbias ibias pd pdb vcmi iadd_b vbp vbpc vbn vbcm bias_dd bias_ss biasgen
 viadd iadd_b iadd 0
-xcore s1p s1n x1p x1n s2p s2n x2p x2n vcmi vcm ph_i1 ph_i1b ph_i2 ph_i2b ph_rst ph_rstb
+xcore s1p s1n x1p x1n s2p s2n x2p x2n vcmi vcm ph_i1d ph_i1db ph_i2 ph_i2b ph_rst ph_rstb
 + pd pdb vbp vbpc vbn vbcm core_dd core_ss core
 xint1 up un s1p s1n x1p x1n vcm vcmi ph_trk ph_i1 ph_i1b zi1 zi1b vdda 0 int1
 xint2 x1p x1n s2p s2n x2p x2n x2op x2on vcm vcmi ph_i1 ph_i1d ph_i1db ph_i2 ph_i2b zi2 zi2b vdda 0 int2
@@ -105,7 +105,12 @@ xadder up un x1p x1n x2p x2n ap an vcm vcmi iadd
 * The decision is off in the operating point (fb low), where it would close a loop through
 * the capacitors of the pseudo-transient start.
 vfb fb 0 pwl(0 0 1n 0 {1n+edge} 1)
-bq q 0 v = v(fb) * tanh((2 * (v(x1p) - v(x1n)) + v(x2p) - v(x2n)) / 20m)
+* x1 enters as the adder's Ca1 holds it from the end of integrator 1's phase, since the x1
+* node itself floats after that phase and moves with the opening switches' charge
+bx1 0 x1h i = 1m * (v(x1p) - v(x1n) - v(x1h)) * v(ph_i1) / {vdd}
+cx1h x1h 0 100f
+rx1h x1h 0 1g
+bq q 0 v = v(fb) * tanh((2 * v(x1h) + v(x2p) - v(x2n)) / 20m)
 bsh 0 qh i = 1m * (v(q) - v(qh)) * v(ph_i2) / {vdd}
 cqh qh 0 100f
 rqh qh 0 1g

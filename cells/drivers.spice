@@ -53,6 +53,18 @@ x5 d db vdda vssa drvinv wn=2u wp=4u
 xw1 a vssa cparasitic c=2f
 .ends drvdly
 
+* early and delayed copies, both strong
+* As drvdly, but the delayed pair drives the core's phase-1 switches (up to 300 fF a side),
+* so it comes from 4/8 um stages as well.
+.subckt drvdlyb in e eb d db vdda vssa
+x1 in a vdda vssa drvinv wn=1u wp=2u
+x2 a e vdda vssa drvinv wn=4u wp=8u
+x3 e eb vdda vssa drvinv wn=4u wp=8u
+x4 eb d vdda vssa drvinv wn=4u wp=8u
+x5 d db vdda vssa drvinv wn=4u wp=8u
+xw1 a vssa cparasitic c=2f
+.ends drvdlyb
+
 * phase lines, comparator clock and power-down
 .subckt drvphase l_rst l_trk l_i2 l_add l_ca2 l_i1 l_cmpclk l_pd
 + ph_rst ph_rstb ph_trk ph_trkb ph_trkd ph_trkdb ph_i2 ph_i2b ph_add ph_addb ph_addd ph_adddb
@@ -61,7 +73,7 @@ xw1 a vssa cparasitic c=2f
 * early and delayed copies
 xtrk l_trk ph_trk ph_trkb ph_trkd ph_trkdb vdda vssa drvdly
 xadd l_add ph_add ph_addb ph_addd ph_adddb vdda vssa drvdly
-xi1 l_i1 ph_i1 ph_i1b ph_i1d ph_i1db vdda vssa drvdly
+xi1 l_i1 ph_i1 ph_i1b ph_i1d ph_i1db vdda vssa drvdlyb
 
 * one edge
 xrst l_rst ph_rst ph_rstb vdda vssa drvbig

@@ -1,10 +1,25 @@
 * Integrator 2 network and X2 pin switch
 .subckt int2 x1p x1n s2p s2n x2p x2n x2op x2on vcm vcmi ph_i1e ph_i1d ph_i1db ph_i2 ph_i2b zi2 zi2b vdda vssa
 * sampling and integrating capacitors, 0.2 pF each (11.5 um square)
+* Ci2's plate i2 is joined to the summing node s2 only in ph_i2 and floats otherwise, so
+* the clamp of s2 for Cs2's sampling leaves Ci2's charge alone (see int1).
 xcsp s2p c2p cap_cmim w=11.5u l=11.5u
 xcsn s2n c2n cap_cmim w=11.5u l=11.5u
-xcip s2p x2p cap_cmim w=11.5u l=11.5u
-xcin s2n x2n cap_cmim w=11.5u l=11.5u
+xcip i2p x2p cap_cmim w=11.5u l=11.5u
+xcin i2n x2n cap_cmim w=11.5u l=11.5u
+
+* integrating plate to the summing node in ph_i2
+* 12 um is about 175 ohm at 0.3 V and ss_cold, a pole near 7 GHz with Ci2 and s2's load
+xmip i2p ph_i2 s2p vssa sg13_lv_nmos w=12u l=0.13u ng=2 as=1.8p ad=1.8p ps=15u pd=15u
+xmin i2n ph_i2 s2n vssa sg13_lv_nmos w=12u l=0.13u ng=2 as=1.8p ad=1.8p ps=15u pd=15u
+
+* channel charge returned to the summing node, as in int1
+* 5 um leaves the input common mode in ph_i2 a little above vcmi, as the clamped plate kept it
+* (274 mV at ss_cold against vcmi's 265 mV; 249 mV with 14 um, 299 mV with none). A larger
+* dummy lowers it and raises the output common mode, which has under a millivolt of its
+* 10 mV wake-up band left at ff_hot.
+xmdp s2p ph_i2b s2p vssa sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+xmdn s2n ph_i2b s2n vssa sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 
 * bottom-plate switches to vcmi, opened on the early edge of ph_i1
 * switch table: 2.1 kohm um at 0.3 V, ss_cold; 530 ohm on 0.4 pF is 0.2 ns
@@ -42,8 +57,10 @@ xmw5 gw ph_i2b gwt gwt sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=10.6u p
 xmw6 gwb gw vcm vssa sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=13u pd=13u
 xww gw vssa cparasitic c=5f
 
-* reset: output plates to vcm during ph_i1 of a reset period, while the bottom plates
-* sit at vcmi; 6 kohm at ss_cold on 0.25 pF settles in the 10.9 ns phase
+* reset: output plates to vcm and integrating plates to vcmi during ph_i1 of a reset
+* period; 6 kohm at ss_cold on 0.25 pF settles in the 10.9 ns phase
+xmzip i2p zi2 vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmzin i2n zi2 vcmi vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmzpn x2p zi2 vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmzpp x2p zi2b vcm vdda sg13_lv_pmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
 xmznn x2n zi2 vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -52,6 +69,8 @@ xmznp x2n zi2b vcm vdda sg13_lv_pmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
 * wire loads
 xw1 s2p vssa cparasitic c=10f
 xw2 s2n vssa cparasitic c=10f
+xw7 i2p vssa cparasitic c=8f
+xw8 i2n vssa cparasitic c=8f
 xw3 x2p vssa cparasitic c=15f
 xw4 x2n vssa cparasitic c=15f
 xw5 c2p vssa cparasitic c=8f

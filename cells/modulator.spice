@@ -26,7 +26,9 @@ xdac s1p s1n db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14
 + dob vrefp vrefn vdda vssa dac15
 
 * shared OTA with its integrator switches
-xcore s1p s1n x1p x1n s2p s2n x2p x2n vcmi vcm ph_i1 ph_i1b ph_i2 ph_i2b ph_rst ph_rstb
+* The core takes the delayed copy of ph_i1, so that its output switches open after
+* integrator 1's integrating plate is cut off.
+xcore s1p s1n x1p x1n s2p s2n x2p x2n vcmi vcm ph_i1d ph_i1db ph_i2 ph_i2b ph_rst ph_rstb
 + pd pdb vbp vbpc vbnc vbcm vdda vssa core
 
 * integrator 2 and the x2 pins

@@ -219,9 +219,10 @@ opening switches have already moved x2 by about 10 mV within 50 ps, so the integ
 figure (about 0.14 % at tt) compared the two runs' time steps rather than their settling.
 The figure now takes the end of the phase where the phase line has fallen to 90 % of its
 swing, before the switch begins to open, in both the run and its ten-times-longer reference.
-The held value after the switch opens is printed beside it: the core's output transmission
-gate adds a signal-dependent step of 5 to 7 mV to x2 for a 33 mV state at every corner,
-which is static, shows in the loop, and is not part of the settling figure.
+The value a slot after the edge is printed beside it. The opening output switches still
+move the x node there, by a fifth to a third of the state at ss_cold, but the integrating
+capacitor's own plate is cut off before they open, so the step does not reach the stored
+state (see Integrator state at the end of a phase).
 
 Input switch and quantizer front end
 ------------------------------------
@@ -878,3 +879,81 @@ The adder's sinks (ff_hot) and NMOS cascode (ss_cold) stay short of the plan's 5
 in Adder at 1.08 V; its settling and gain rows are met at every corner, and the shortfall
 stands in signoff/pending under adder_headroom.
 
+Integrator state at the end of a phase
+--------------------------------------
+
+Each integrator's stored state moved when its phase ended. The hold bench fits each
+integrator's pole from one settled state to the next over twelve periods, and on commit
+7888dee it read 1.011 / 0.976 / 1.002 / 1.041 for integrator 1 and 1.047 / 1.097 / 1.048 /
+1.052 for integrator 2 at tt / ss_cold / ss_hot / ff_hot (``signoff sim
+signoff/gopshare.toml hold --corner C``). The noise transfer function's zeros sit at these
+poles, and the row allows 1 %, the leakage that the specification's 50 dB of OTA gain already
+gives.
+
+The integrating capacitor's inner plate was the summing node, which is clamped to vcmi for
+the sampling capacitor's bottom-plate sampling while the x node floats. Every charge that
+reached x after the phase then stayed on Ci, and the output transmission gate leaves a charge
+that depends on x. A run at tt with the nodes saved showed, for an integrator 2 state of
+-149 mV, 0.7 mV on the NMOS edge (the PMOS still joined x to the OTA's large output node),
+8.7 mV on the PMOS edge, 0.9 mV as the pin switch opened and 7.9 mV more when s2 was clamped,
+as the charge spread over Ci2 and x2's own load.
+
+Two cancellations were tried first, on copies of the extracted netlist with the devices added,
+read at tt with the first version of the bench (held state over settled state, 1.014 and
+1.091 without them):
+
+* Half-size dummies on x, an NMOS on ph_ib and a PMOS on ph_i, at a quarter, half and three
+  quarters of the switches' widths: integrator 1 1.011 / 1.008 / 1.005, integrator 2 1.105 /
+  1.103 / 1.097. The PMOS dummy turns on before the main PMOS turns off, so most of its
+  charge is likely drawn through the main device from the OTA's side.
+* An NMOS dummy alone on ph_ib, at the same fractions of the PMOS's width: integrator 1
+  0.983 / 0.963 / 0.950, integrator 2 1.097 / 1.110 / 1.121. It moved integrator 1 by 1.5
+  to 3 % for each quarter and integrator 2 the wrong way, so no size served both.
+
+The fix removes the path instead. Each Ci now has a plate of its own, joined to the summing
+node by an NMOS switch only in its own phase. That plate floats between phases, so charge on
+x no longer changes Ci's charge, and the clamp of the summing node no longer reaches it. With
+the plate switch on the same edge as the core's switches, integrator 1 read 1.009 and
+integrator 2 0.999 at tt. On one falling line integrator 1's NMOS output switch, whose
+channel sits near 0.6 V, turns off before the plate switch at 0.3 V, so the core now takes
+the delayed copy of ph_i1 (from a driver with 4/8 um stages in both pairs) and integrator
+1's plate is cut off first. Because ph_trk rises on the clock edge on which ph_i1 falls,
+s1's clamp is a series pair that also waits for ph_i1b. The integrator resets clamp the new
+plates to vcmi. On the commit that adds this section the bench reads 0.994 / 0.996 / 0.996 / 0.996 for integrator 1 and 0.996 / 0.995 /
+0.994 / 0.999 for integrator 2, and the largest residual of the fits is 1.6 mV against up to
+3.1 mV before. What is left below 1 is close to the 0.3 to 0.4 % that the OTA's finite gain
+gives by estimate.
+
+The new plate also keeps its common-mode charge from one phase to the next, where the clamp
+of the summing node used to reset it every period. The plate switch and the core's input
+switch draw their channels' charge from the summing node as they close, and the plate kept
+its share, so at ss_cold the OTA's input common mode sat at 287 mV in ph_i1 and 299 mV in
+ph_i2 against 263 and 274 mV before (vcmi 265 mV), and the output common mode ended ph_i2
+10 to 12 mV low. The start-up bench then read 1.078 us there (the end of its record), and
+wake-up 1.029 us with its decision still on the x1 node (below). Dummies on the plate, gated with the complement, changed nothing, since
+both of their edges land on the plate, and half-size plate switches took only 8 mV off. A
+dummy on the summing node that turns off as the switches close gives the charge back, and
+what it takes when it turns on again is cleared by the clamp. With 23 um on s1 and 14 um on
+s2 the input common mode read 264 and 250 mV at ss_cold. The output common mode, though,
+has little of its 10 mV band to spare at either end: with 10 um on s2 start-up read 1.078 us
+at ff_hot (the output common mode up to 611 mV at the ends of the phases), and with 23 um
+and 5 um wake-up kept it within 591.5 mV at ss_cold and 609.7 mV at ff_hot (592.1 mV at
+ss_cold on the circuit before). Those are the committed sizes. The spread of the output
+common mode over the corners is the one that signoff/pending lists under cm_switched, and
+these dummies do not narrow it.
+
+The wake-up and start-up benches close their loop with a one-bit decision on 2 x1 + x2,
+which read the x1 node. That node now floats after integrator 1's phase and moves with the
+opening switches' charge, so the decision takes x1 as the adder's Ca1 holds it.
+
+The held state can no longer be read as x minus the summing node, since the summing node is
+clamped while Ci's plate floats, so the bench fits the pole from settled state to settled
+state, with the sampled input (integrator 1) or Cs2's sample of x1 (integrator 2) as the
+second term. On the old circuit at tt, in the run of the first version, that fit read 1.012
+against the held reading's 1.014 for integrator 1 and 1.074 against 1.091 for integrator 2.
+Integrator 2's steps were not proportional to the state (residuals up to 5 mV), so its
+figure also moved with the states that a run visits (1.047 in the bench as committed).
+
+The crosstalk bench subtracted x2 at the start of integrator 2's phase, which now floats with
+its neighbours while Ci2's charge stays. It reads x2 at the end of the phase instead, from
+the same zero state in both cases, which also counts any charge coupled onto the held state.

@@ -253,3 +253,21 @@ Review of the revised plan
      - medium
      - Capacitors precharged to vcm with cmc at VSSA; the wake-up counts the refreshes
      - pd bench; wakeup bench
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Each integrator's stored state moved when its phase ended: poles of 0.98 to 1.10
+     - high
+     - Ci's own plate, joined to the summing node only in its phase, is cut off first
+     - hold bench at every corner (rows state_gain_int1 and state_gain_int2)

@@ -60,6 +60,17 @@ def ser_db(codes, inputs):
     return 10 * math.log10(np.sum(signal ** 2) / np.sum(residue ** 2))
 
 
+def waveform(t, v):
+    """Time and value arrays of one waveform; a short, mismatched or unordered one fails."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t.shape != v.shape:
+        raise ValueError("waveform missing or garbled")
+    if not np.all(np.diff(t) > 0):
+        raise ValueError("time is not increasing")
+    return t, v
+
+
 def settling_error_pct(t, v, t_start, t_end, t_ref, v_ref=None):
     """Dynamic settling error of one step in percent.
 
@@ -67,12 +78,7 @@ def settling_error_pct(t, v, t_start, t_end, t_ref, v_ref=None):
     second waveform's value (v_ref given, at t_ref on that run) or, on one long run,
     the value at t_ref. The step is measured from the value at t_start.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.size < 2 or t.shape != v.shape:
-        raise ValueError("waveform missing or garbled")
-    if not np.all(np.diff(t) > 0):
-        raise ValueError("time is not increasing")
+    t, v = waveform(t, v)
     if not (t[0] <= t_start < t_end) or t_end > t[-1]:
         raise ValueError("waveform does not cover the phase")
     start = float(np.interp(t_start, t, v))
@@ -163,12 +169,7 @@ def phase_ends(t, line):
     The logic line leads the switch gates by the drivers' delay, so a state sampled there
     has settled and no switch has moved yet.
     """
-    t = np.asarray(t, dtype=float)
-    line = np.asarray(line, dtype=float)
-    if t.size < 2 or t.shape != line.shape:
-        raise ValueError("waveform missing or garbled")
-    if not np.all(np.diff(t) > 0):
-        raise ValueError("time is not increasing")
+    t, line = waveform(t, line)
     high = line.max()
     if not high > 0:
         raise ValueError("phase line never rises")

@@ -5,15 +5,18 @@ gopshare is a second-order discrete-time delta-sigma modulator macro on IHP SG13
 code and is specified for at least 68 dB SNDR. One fully differential folded-cascode OTA is
 shared between the two integrators of a feedforward (CIFF) loop: it serves integrator 2 in
 slots 1 to 7 of each 25 ns period and integrator 1 in slots 9 to 15, with its inputs shorted
-in the reset slots between. A separate folded-cascode adder with 1/3 attenuation feeds a
-self-timed 4-bit SAR quantizer, and data-weighted averaging drives a 15-unit capacitor DAC.
-The second-integrator output is brought out for the second stage of a later 2-1 MASH.
+in the reset slots between. Each integrating capacitor has a plate of its own that is joined
+to its summing node only in its own phase and floats between phases, so the charge that the
+opening output switches leave on the integrator output does not reach the stored state. A
+separate folded-cascode adder with 1/3 attenuation feeds a self-timed 4-bit SAR quantizer,
+and data-weighted averaging drives a 15-unit capacitor DAC. The second-integrator output is
+brought out for the second stage of a later 2-1 MASH.
 
 ## Block diagram
 
 ```
             +------------+   Cs1 0.5p   s1   Ci1 0.5p        x1      Cs2 0.2p  s2  Ci2 0.2p   x2
- INP/INN -->| bootstrap  |----||--------+-----||----+---------+-------||------+----||----+----> X2P/X2N
+ INP/INN -->| bootstrap  |----||--------+-/---||----+---------+-------||------+-/--||----+----> X2P/X2N
  (50 ohm)   | switches   |              |           |         |               |          |     (ph_i2)
             +------------+              |    +------+---------+---------------+----------+
                  |                      |    |  shared OTA + SC CMFB (core):            |
