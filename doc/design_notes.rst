@@ -919,10 +919,11 @@ channel sits near 0.6 V, turns off before the plate switch at 0.3 V, so the core
 the delayed copy of ph_i1 (from a driver with 4/8 um stages in both pairs) and integrator
 1's plate is cut off first. Because ph_trk rises on the clock edge on which ph_i1 falls,
 s1's clamp is a series pair that also waits for ph_i1b. The integrator resets clamp the new
-plates to vcmi. On the commit that adds this section the bench reads 0.994 / 0.996 / 0.996 / 0.996 for integrator 1 and 0.996 / 0.995 /
-0.994 / 0.999 for integrator 2, and the largest residual of the fits is 1.6 mV against up to
-3.1 mV before. What is left below 1 is close to the 0.3 to 0.4 % that the OTA's finite gain
-gives by estimate.
+plates to vcmi. In the clean-clone CI run on commit eed3164 the bench read 0.994 / 0.996 /
+0.996 / 0.996 for integrator 1 and 0.996 / 0.994 / 0.994 / 0.999 for integrator 2 at tt /
+ss_cold / ss_hot / ff_hot. What is left below 1 is close to the 0.3 to 0.4 % that the OTA's
+finite gain gives by estimate. Without the summing-node dummies below, the largest residual
+of the fits was 1.6 mV against up to 3.1 mV before.
 
 The new plate also keeps its common-mode charge from one phase to the next, where the clamp
 of the summing node used to reset it every period. The plate switch and the core's input
@@ -937,8 +938,9 @@ what it takes when it turns on again is cleared by the clamp. With 23 um on s1 a
 s2 the input common mode read 264 and 250 mV at ss_cold. The output common mode, though,
 has little of its 10 mV band to spare at either end: with 10 um on s2 start-up read 1.078 us
 at ff_hot (the output common mode up to 611 mV at the ends of the phases), and with 23 um
-and 5 um wake-up kept it within 591.5 mV at ss_cold and 609.7 mV at ff_hot (592.1 mV at
-ss_cold on the circuit before). Those are the committed sizes. The spread of the output
+and 5 um wake-up kept it between 591.5 mV (ss_cold) and 609.7 mV (ff_hot) at the ends of
+the phases, where start-up on the circuit before went down to 592.1 mV at ss_cold. Those are
+the committed sizes. The spread of the output
 common mode over the corners is the one that signoff/pending lists under cm_switched, and
 these dummies do not narrow it.
 
@@ -957,3 +959,11 @@ figure also moved with the states that a run visits (1.047 in the bench as commi
 The crosstalk bench subtracted x2 at the start of integrator 2's phase, which now floats with
 its neighbours while Ci2's charge stays. It reads x2 at the end of the phase instead, from
 the same zero state in both cases, which also counts any charge coupled onto the held state.
+
+The same CI run read crosstalk 39 / 65 / 15 / 106 ppm, integrator 2 settling 0.0096 / 0.014 /
+0.0039 / 0.015 % and wake-up 0.505 / 0.579 / 0.554 / 0.667 us at tt / ss_cold / ss_hot /
+ff_hot, and the loop bench ser_db 58.9 / 54.5 / 60.4 / 61.0 dB against 60.5 / 57.4 / 58.2 /
+59.2 dB in the run on commit 100df06. On 128 periods that figure follows the codes more than
+the circuit: working-tree runs of the loop at tt and ss_cold before the summing-node dummies
+were added read 60.5 and 57.2 dB (``signoff sim signoff/gopshare.toml loop --corner C
+--samples 0``). SNDR itself comes from the model, which is not built yet.

@@ -33,45 +33,47 @@ brought out for the second stage of a later 2-1 MASH.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 100df06
-(2026-12-20, 22:17 to 23:55, `signoff run` of both configurations: nominal corners and three
+Every figure below comes from one run of `.ci/run` on a clean clone of commit eed3164
+(2026-12-21, 21:51 to 23:20, `signoff run` of both configurations: nominal corners and three
 fixed-seed mismatch samples at tt). The shared core (OTA, CMFB, integrator switches and the
 neutralizing capacitors) is drawn and every bench simulates its extracted netlist, with
 Magic's capacitances and its parallel fingers merged; every other block is a schematic with
 junction areas and estimated wire loads. Bold figures miss their limit. The rows still open
 (the model, the logic bench and the flow) stand in [signoff/pending](signoff/pending) with
-their reasons. The loop runs took 78 to 84 CPU-minutes beside the other jobs, and the CI run
-98 minutes. After `make check` the full set is in `build/signoff/gopshare/spec/table.md`.
+their reasons. The loop runs took 74 to 79 CPU-minutes beside the other jobs, and the CI run
+89 minutes. After `make check` the full set is in `build/signoff/gopshare/spec/table.md`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Loop ser_db (sinc2, 128 running periods) | >= 50 dB | 60.5 | 57.4 | 58.2 | 59.2 | loop, transistors with the logic in d_cosim |
-| Loop ser_db with mismatch (3 samples, tt) | >= 50 dB | 58.9 / 60.3 / 58.7 | | | | loop |
-| Power, analog and comparator | <= 4 mW | 2.10 | | | | loop |
+| Loop ser_db (sinc2, 128 running periods) | >= 50 dB | 58.9 | 54.5 | 60.4 | 61.0 | loop, transistors with the logic in d_cosim |
+| Loop ser_db with mismatch (3 samples, tt) | >= 50 dB | 60.3 / 61.9 / 57.8 | | | | loop |
+| Power, analog and comparator | <= 4 mW | 2.11 | | | | loop |
 | Periods cut short at slot 9 | 0 | 0 | 0 | 0 | 0 | loop |
-| MOSFET evaluations a period (532 MOSFETs) | <= 2.8 million | 2.51 | 2.60 | 2.40 | 2.45 | loop |
+| MOSFET evaluations a period (542 MOSFETs) | <= 2.8 million | 2.54 | 2.63 | 2.46 | 2.49 | loop |
 | Shared OTA DC gain over +-0.15 V | >= 50 dB | 56.6 | 53.8 | 54.3 | 58.2 | ota_gain, and core_gain of the core configuration |
-| Integrator 1 settling error | <= 0.2 % | 0.018 | 0.130 | 0.080 | 0.012 | settle |
-| Integrator 2 settling error | <= 0.2 % | 0.0027 | 0.0069 | 0.011 | 0.014 | settle |
-| Charge left by the DAC clear | <= 5 mV | 1.25 | 3.32 | 2.38 | 1.20 | settle |
-| Phase margin, integrator 1 / 2 | >= 60 deg | 78.2 / 75.2 | 67.6 / 65.5 | 76.2 / 73.0 | 76.9 / 73.7 | stability |
+| Integrator 1 settling error | <= 0.2 % | 0.024 | 0.127 | 0.098 | 0.015 | settle |
+| Integrator 2 settling error | <= 0.2 % | 0.0096 | 0.014 | 0.0039 | 0.015 | settle |
+| Integrator 1 state gain (pole), states of both signs | 0.99 to 1.01 | 0.994 | 0.996 | 0.996 | 0.996 | hold |
+| Integrator 2 state gain (pole), states of both signs | 0.99 to 1.01 | 0.996 | 0.994 | 0.994 | 0.999 | hold |
+| Charge left by the DAC clear | <= 5 mV | 0.09 | 0.80 | 0.49 | 0.11 | settle |
+| Phase margin, integrator 1 / 2 | >= 60 deg | 78.2 / 75.1 | 67.6 / 65.2 | 76.1 / 72.7 | 77.1 / 73.9 | stability |
 | Phase margin, adder | >= 60 deg | 71.4 | 72.5 | 71.5 | 67.1 | stability |
-| CM loop margin, shared OTA / adder | >= 45 deg | 90.3 / 71.6 | 97.4 / 71.0 | 94.4 / 71.9 | 92.0 / 70.6 | stability |
+| CM loop margin, shared OTA / adder | >= 45 deg | 90.2 / 71.6 | 97.2 / 71.0 | 94.2 / 71.9 | 92.0 / 70.6 | stability |
 | Smallest margin of the local loops | >= 45 deg | 67.1 | 66.4 | 67.9 | 67.5 | stability |
-| Wake-up from PD release | <= 1 us | 0.503 | 0.578 | 0.529 | 0.528 | wakeup |
-| Start-up from a supply ramp | <= 1 us | 0.503 | 0.528 | 0.529 | 0.528 | startup |
-| Power-down current, every pin, clock stopped | <= 10 uA | | | | 5.56 | pd |
+| Wake-up from PD release | <= 1 us | 0.505 | 0.579 | 0.554 | 0.667 | wakeup |
+| Start-up from a supply ramp | <= 1 us | 0.504 | 0.553 | 0.529 | 0.791 | startup |
+| Power-down current, every pin, clock stopped | <= 10 uA | | | | 5.65 | pd |
 | SAR: four decisions from the end of slot 3 | <= 6.95 ns | 4.16 | 6.52 | 5.97 | 3.25 | sar |
 | SAR: codes captured right | 1 | 1 | 1 | 1 | 1 | sar |
 | Adder settling in its two slots | <= 1.7 % | 0.067 | 0.86 | 1.22 | 0.56 | adder |
 | Adder current | <= 0.5 mA | 0.43 | 0.37 | 0.40 | 0.47 | adder |
 | Largest terminal voltage of a bootstrapped device, input at 1.5 FS | <= 1.6 V | 1.45 | 1.41 | 1.39 | 1.49 | soa |
 | The same at 1.32 V and -40 C | <= 1.6 V | | 1.58 | | | soa |
-| Integrator crosstalk | <= 1000 ppm | 70 | 398 | 168 | 228 | crosstalk |
+| Integrator crosstalk | <= 1000 ppm | 39 | 65 | 15 | 106 | crosstalk |
 | SNDR from the model | >= 68 dB | not built | | | | |
 
 The stretch row settle_margin_int1 (half the specification's settling error, 0.1 %) is missed
-at ss_cold with 0.130 %; the design notes (Second pass on the drawn core) give the cause. The
+at ss_cold with 0.127 %; the design notes (Second pass on the drawn core) give the cause. The
 shared core is 21,872 um2 (Magic's figure, `signoff run signoff/core.toml` in the same CI
 run) and passes DRC and LVS; its extraction holds 1.27 pF of wiring capacitance.
 
@@ -85,7 +87,7 @@ Both commands below install the Python packages of `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the logic and runs the whole modulator at tt through `signoff sim` (8 held and 128 running periods; 82 CPU-minutes at tt in the CI run on commit 100df06), printing its progress every 8 periods and then ser_db, power and the cut-short count |
+| `make sim` | Builds the logic and runs the whole modulator at tt through `signoff sim` (8 held and 128 running periods; 77 CPU-minutes at tt in the CI run on commit eed3164), printing its progress every 8 periods and then ser_db, power and the cut-short count |
 | `make check` | Runs the unit tests, then `signoff run` on each configuration in `signoff/`, side by side |
 
 Other targets: `make overload` (the transistor overload case at tt and ss_cold), `make headroom`
