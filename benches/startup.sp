@@ -97,21 +97,18 @@ xadder up un x1p x1n x2p x2n ap an vcm vcmi iadd
 
 * loads: feedback DAC on the integrator 1 input (15 x 23.8 fF), X2 pins' next stage, CDAC top plates
 * The DAC's plates close the loop as the quantizer does, with an ideal one-bit decision on
-* 2 x1 + x2 (the x1 path keeps the second-order loop stable, as the adder's does) taken at
-* the end of PH_I2, and 0.1 V on the plates from then until the next PH_TRK, when they
-* return to vcm while s1 sits at vcmi. An open chain of two integrators turned the
-* extracted core's small differential offset into x2 at the rails about 30 periods after the
-* hold (design notes, Second pass on the drawn core); the modulator's own loop never lets it.
+* the adder's output, (2 x1 + x2) / 3 with the input at vcm, taken at the end of PH_ADD as
+* the quantizer samples it, and 0.1 V on the plates from then until the next PH_TRK, when
+* they return to vcm while s1 sits at vcmi. The x1 node itself floats after integrator 1's
+* phase and moves with the opening switches' charge, while the adder's Ca1 holds x1. An open
+* chain of two integrators turned the extracted core's small differential offset into x2 at
+* the rails about 30 periods after the hold (design notes, Second pass on the drawn core); the
+* modulator's own loop never lets it.
 * The decision is off in the operating point (fb low), where it would close a loop through
 * the capacitors of the pseudo-transient start.
 vfb fb 0 pwl(0 0 1n 0 {1n+edge} 1)
-* x1 enters as the adder's Ca1 holds it from the end of integrator 1's phase, since the x1
-* node itself floats after that phase and moves with the opening switches' charge
-bx1 0 x1h i = 1m * (v(x1p) - v(x1n) - v(x1h)) * v(ph_i1) / {vdd}
-cx1h x1h 0 100f
-rx1h x1h 0 1g
-bq q 0 v = v(fb) * tanh((2 * v(x1h) + v(x2p) - v(x2n)) / 20m)
-bsh 0 qh i = 1m * (v(q) - v(qh)) * v(ph_i2) / {vdd}
+bq q 0 v = v(fb) * tanh((v(ap) - v(an)) / 7m)
+bsh 0 qh i = 1m * (v(q) - v(qh)) * v(ph_add) / {vdd}
 cqh qh 0 100f
 rqh qh 0 1g
 bdacp dacp 0 v = v(vcm) + 0.1 * v(qh) * (1 - v(ph_trk) / {vdd})

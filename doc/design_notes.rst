@@ -946,7 +946,13 @@ these dummies do not narrow it.
 
 The wake-up and start-up benches close their loop with a one-bit decision on 2 x1 + x2,
 which read the x1 node. That node now floats after integrator 1's phase and moves with the
-opening switches' charge, so the decision takes x1 as the adder's Ca1 holds it.
+opening switches' charge, so the decision now reads the adder's own output at the end of
+PH_ADD, where the adder's Ca1 holds x1 from before the switches open. The decision and the
+plates it drives stay ideal sources, as before. With it, wake-up read 0.505 / 0.579 / 0.554 /
+0.717 us and start-up 0.504 / 0.578 / 0.528 / 0.716 us at tt / ss_cold / ss_hot / ff_hot
+(``signoff sim`` at each corner on the commit that makes the change), and the output
+common mode at the ends of the phases stayed between 595.5 and 609.8 mV, 0.2 mV inside the
+band at ff_hot.
 
 The held state can no longer be read as x minus the summing node, since the summing node is
 clamped while Ci's plate floats, so the bench fits the pole from settled state to settled
@@ -960,10 +966,9 @@ The crosstalk bench subtracted x2 at the start of integrator 2's phase, which no
 its neighbours while Ci2's charge stays. It reads x2 at the end of the phase instead, from
 the same zero state in both cases, which also counts any charge coupled onto the held state.
 
-The same CI run read crosstalk 39 / 65 / 15 / 106 ppm, integrator 2 settling 0.0096 / 0.014 /
-0.0039 / 0.015 % and wake-up 0.505 / 0.579 / 0.554 / 0.667 us at tt / ss_cold / ss_hot /
-ff_hot, and the loop bench ser_db 58.9 / 54.5 / 60.4 / 61.0 dB against 60.5 / 57.4 / 58.2 /
-59.2 dB in the run on commit 100df06. On 128 periods that figure follows the codes more than
+The same CI run read crosstalk 39 / 65 / 15 / 106 ppm and integrator 2 settling 0.0096 /
+0.014 / 0.0039 / 0.015 % at tt / ss_cold / ss_hot / ff_hot, and the loop bench ser_db 58.9 /
+54.5 / 60.4 / 61.0 dB against 60.5 / 57.4 / 58.2 / 59.2 dB in the run on commit 100df06. On 128 periods that figure follows the codes more than
 the circuit: working-tree runs of the loop at tt and ss_cold before the summing-node dummies
 were added read 60.5 and 57.2 dB (``signoff sim signoff/gopshare.toml loop --corner C
 --samples 0``). SNDR itself comes from the model, which is not built yet.

@@ -35,7 +35,9 @@ brought out for the second stage of a later 2-1 MASH.
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit eed3164
 (2026-12-21, 21:51 to 23:20, `signoff run` of both configurations: nominal corners and three
-fixed-seed mismatch samples at tt). The shared core (OTA, CMFB, integrator switches and the
+fixed-seed mismatch samples at tt), except the wake-up and start-up rows, which come from
+`signoff sim` at each corner on the commit after it, whose benches take their one-bit
+decision from the adder's output. The shared core (OTA, CMFB, integrator switches and the
 neutralizing capacitors) is drawn and every bench simulates its extracted netlist, with
 Magic's capacitances and its parallel fingers merged; every other block is a schematic with
 junction areas and estimated wire loads. Bold figures miss their limit. The rows still open
@@ -60,8 +62,8 @@ their reasons. The loop runs took 74 to 79 CPU-minutes beside the other jobs, an
 | Phase margin, adder | >= 60 deg | 71.4 | 72.5 | 71.5 | 67.1 | stability |
 | CM loop margin, shared OTA / adder | >= 45 deg | 90.2 / 71.6 | 97.2 / 71.0 | 94.2 / 71.9 | 92.0 / 70.6 | stability |
 | Smallest margin of the local loops | >= 45 deg | 67.1 | 66.4 | 67.9 | 67.5 | stability |
-| Wake-up from PD release | <= 1 us | 0.505 | 0.579 | 0.554 | 0.667 | wakeup |
-| Start-up from a supply ramp | <= 1 us | 0.504 | 0.553 | 0.529 | 0.791 | startup |
+| Wake-up from PD release | <= 1 us | 0.505 | 0.579 | 0.554 | 0.717 | wakeup |
+| Start-up from a supply ramp | <= 1 us | 0.504 | 0.578 | 0.528 | 0.716 | startup |
 | Power-down current, every pin, clock stopped | <= 10 uA | | | | 5.65 | pd |
 | SAR: four decisions from the end of slot 3 | <= 6.95 ns | 4.16 | 6.52 | 5.97 | 3.25 | sar |
 | SAR: codes captured right | 1 | 1 | 1 | 1 | 1 | sar |
