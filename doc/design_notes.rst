@@ -950,7 +950,7 @@ opening switches' charge, so the decision now reads the adder's own output at th
 PH_ADD, where the adder's Ca1 holds x1 from before the switches open. The decision and the
 plates it drives stay ideal sources, as before. With it, wake-up read 0.505 / 0.579 / 0.554 /
 0.717 us and start-up 0.504 / 0.578 / 0.528 / 0.716 us at tt / ss_cold / ss_hot / ff_hot
-(``signoff sim`` at each corner on the commit that makes the change), and the output
+(``signoff sim`` at each corner on commit 70fae0c), and the output
 common mode at the ends of the phases stayed between 595.5 and 609.8 mV, 0.2 mV inside the
 band at ff_hot.
 

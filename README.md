@@ -36,8 +36,8 @@ brought out for the second stage of a later 2-1 MASH.
 Every figure below comes from one run of `.ci/run` on a clean clone of commit eed3164
 (2026-12-21, 21:51 to 23:20, `signoff run` of both configurations: nominal corners and three
 fixed-seed mismatch samples at tt), except the wake-up and start-up rows, which come from
-`signoff sim` at each corner on the commit after it, whose benches take their one-bit
-decision from the adder's output. The shared core (OTA, CMFB, integrator switches and the
+`signoff sim` at each corner on commit 70fae0c, whose benches take their one-bit decision
+from the adder's output. The shared core (OTA, CMFB, integrator switches and the
 neutralizing capacitors) is drawn and every bench simulates its extracted netlist, with
 Magic's capacitances and its parallel fingers merged; every other block is a schematic with
 junction areas and estimated wire loads. Bold figures miss their limit. The rows still open
