@@ -14,10 +14,10 @@ xmip i2p ph_i2 s2p vssa sg13_lv_nmos w=12u l=0.13u ng=2 as=1.8p ad=1.8p ps=15u p
 xmin i2n ph_i2 s2n vssa sg13_lv_nmos w=12u l=0.13u ng=2 as=1.8p ad=1.8p ps=15u pd=15u
 
 * channel charge returned to the summing node, as in int1
-* 5 um leaves the input common mode in ph_i2 a little above vcmi, as the clamped plate kept it
-* (274 mV at ss_cold against vcmi's 265 mV; 249 mV with 14 um, 299 mV with none). A larger
-* dummy lowers it and raises the output common mode, which has under a millivolt of its
-* 10 mV wake-up band left at ff_hot.
+* 5 um is meant to leave the input common mode in ph_i2 a little above vcmi, as the clamped
+* plate kept it (274 mV at ss_cold against vcmi's 265 mV); 14 um gave 249 mV and none 299 mV.
+* A larger dummy lowers it and raises the output common mode, which has under a millivolt of
+* its 10 mV wake-up band left at ff_hot.
 xmdp s2p ph_i2b s2p vssa sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 xmdn s2n ph_i2b s2n vssa sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 
