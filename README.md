@@ -51,7 +51,7 @@ their reasons. The loop runs took 74 to 79 CPU-minutes beside the other jobs, an
 | Loop ser_db with mismatch (3 samples, tt) | >= 50 dB | 60.3 / 61.9 / 57.8 | | | | loop |
 | Power, analog and comparator | <= 4 mW | 2.11 | | | | loop |
 | Periods cut short at slot 9 | 0 | 0 | 0 | 0 | 0 | loop |
-| MOSFET evaluations a period (542 MOSFETs) | <= 2.8 million | 2.54 | 2.63 | 2.46 | 2.49 | loop |
+| MOSFET evaluations a period (546 MOSFETs) | <= 2.8 million | 2.54 | 2.63 | 2.46 | 2.49 | loop |
 | Shared OTA DC gain over +-0.15 V | >= 50 dB | 56.6 | 53.8 | 54.3 | 58.2 | ota_gain, and core_gain of the core configuration |
 | Integrator 1 settling error | <= 0.2 % | 0.024 | 0.127 | 0.098 | 0.015 | settle |
 | Integrator 2 settling error | <= 0.2 % | 0.0096 | 0.014 | 0.0039 | 0.015 | settle |
