@@ -929,30 +929,28 @@ The new plate also keeps its common-mode charge from one phase to the next, wher
 of the summing node used to reset it every period. The plate switch and the core's input
 switch draw their channels' charge from the summing node as they close, and the plate kept
 its share, so at ss_cold the OTA's input common mode sat at 287 mV in ph_i1 and 299 mV in
-ph_i2 against 263 and 274 mV before (vcmi 265 mV), and the output common mode ended ph_i2
-10 to 12 mV low. The start-up bench then read 1.078 us there (the end of its record), and
-wake-up 1.029 us with its decision still on the x1 node (below). Dummies on the plate, gated with the complement, changed nothing, since
-both of their edges land on the plate, and half-size plate switches took only 8 mV off. A
-dummy on the summing node that turns off as the switches close gives the charge back, and
-what it takes when it turns on again is cleared by the clamp. With 23 um on s1 and 14 um on
-s2 the input common mode read 264 and 250 mV at ss_cold. The output common mode, though,
-has little of its 10 mV band to spare at either end: with 10 um on s2 start-up read 1.078 us
-at ff_hot (the output common mode up to 611 mV at the ends of the phases), and with 23 um
-and 5 um wake-up kept it between 591.5 mV (ss_cold) and 609.7 mV (ff_hot) at the ends of
-the phases, where start-up on the circuit before went down to 592.1 mV at ss_cold. Those are
-the committed sizes. The spread of the output
-common mode over the corners is the one that signoff/pending lists under cm_switched, and
-these dummies do not narrow it.
+ph_i2 against 263 and 274 mV before (vcmi 265 mV), and the output common mode ended ph_i2 10
+to 12 mV low. The start-up bench then read 1.078 us there (the end of its record), and wake-
+up 1.029 us with its decision still on the x1 node (below). Dummies on the plate, gated with
+the complement, changed nothing, since both of their edges land on the plate, and half-size
+plate switches took only 8 mV off. A dummy on the summing node that turns off as the
+switches close gives the charge back, and what it takes when it turns on again is cleared by
+the clamp. With 23 um on s1 and 14 um on s2 the input common mode read 264 and 250 mV at
+ss_cold. The output common mode, though, has little of its 10 mV band to spare at either
+end: with 10 um on s2 start-up read 1.078 us at ff_hot, the output common mode reaching 611
+mV at the ends of the phases. 23 um and 5 um are the committed sizes, and the figures with
+them follow below. The spread of the output common mode over the corners is the one that
+signoff/pending lists under cm_switched (start-up on the circuit before went down to 592.1
+mV at ss_cold), and these dummies do not narrow it.
 
 The wake-up and start-up benches close their loop with a one-bit decision on 2 x1 + x2,
 which read the x1 node. That node now floats after integrator 1's phase and moves with the
 opening switches' charge, so the decision now reads the adder's own output at the end of
 PH_ADD, where the adder's Ca1 holds x1 from before the switches open. The decision and the
-plates it drives stay ideal sources, as before. With it, wake-up read 0.505 / 0.579 / 0.554 /
-0.717 us and start-up 0.504 / 0.578 / 0.528 / 0.716 us at tt / ss_cold / ss_hot / ff_hot
-(``signoff sim`` at each corner on commit 70fae0c), and the output
-common mode at the ends of the phases stayed between 595.5 and 609.8 mV, 0.2 mV inside the
-band at ff_hot.
+plates it drives stay ideal sources, as before. With it, wake-up read 0.505 / 0.579 / 0.554
+/ 0.717 us and start-up 0.504 / 0.578 / 0.528 / 0.716 us at tt / ss_cold / ss_hot / ff_hot
+(``signoff sim`` at each corner on commit 70fae0c), and the output common mode at the ends
+of the phases stayed between 595.5 and 609.8 mV, 0.2 mV inside the band at ff_hot.
 
 The held state can no longer be read as x minus the summing node, since the summing node is
 clamped while Ci's plate floats, so the bench fits the pole from settled state to settled
@@ -966,9 +964,10 @@ The crosstalk bench subtracted x2 at the start of integrator 2's phase, which no
 its neighbours while Ci2's charge stays. It reads x2 at the end of the phase instead, from
 the same zero state in both cases, which also counts any charge coupled onto the held state.
 
-The same CI run read crosstalk 39 / 65 / 15 / 106 ppm and integrator 2 settling 0.0096 /
+The CI run on commit eed3164 read crosstalk 39 / 65 / 15 / 106 ppm and integrator 2 settling 0.0096 /
 0.014 / 0.0039 / 0.015 % at tt / ss_cold / ss_hot / ff_hot, and the loop bench ser_db 58.9 /
-54.5 / 60.4 / 61.0 dB against 60.5 / 57.4 / 58.2 / 59.2 dB in the run on commit 100df06. On 128 periods that figure follows the codes more than
-the circuit: working-tree runs of the loop at tt and ss_cold before the summing-node dummies
-were added read 60.5 and 57.2 dB (``signoff sim signoff/gopshare.toml loop --corner C
---samples 0``). SNDR itself comes from the model, which is not built yet.
+54.5 / 60.4 / 61.0 dB against 60.5 / 57.4 / 58.2 / 59.2 dB in the run on commit 100df06. On
+128 periods that figure follows the codes more than the circuit: working-tree runs of the
+loop at tt and ss_cold before the summing-node dummies were added read 60.5 and 57.2 dB
+(``signoff sim signoff/gopshare.toml loop --corner C --samples 0``). SNDR itself comes from
+the model, which is not built yet.
