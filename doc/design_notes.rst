@@ -967,7 +967,7 @@ the same zero state in both cases, which also counts any charge coupled onto the
 The CI run on commit eed3164 read crosstalk 39 / 65 / 15 / 106 ppm and integrator 2 settling
 0.0096 / 0.014 / 0.0039 / 0.015 % at tt / ss_cold / ss_hot / ff_hot, and the loop bench
 ser_db 58.9 / 54.5 / 60.4 / 61.0 dB against 60.5 / 57.4 / 58.2 / 59.2 dB in the run on
-commit 100df06. On 128 periods that figure follows the codes more than the circuit: working-
-tree runs of the loop at tt and ss_cold before the summing-node dummies were added read 60.5
-and 57.2 dB (``signoff sim signoff/gopshare.toml loop --corner C --samples 0``). SNDR itself
-comes from the model, which is not built yet.
+commit 100df06. On 128 periods that figure follows the codes more than the circuit:
+working-tree runs of the loop at tt and ss_cold before the summing-node dummies were added
+read 60.5 and 57.2 dB (``signoff sim signoff/gopshare.toml loop --corner C --samples 0``).
+SNDR itself comes from the model, which is not built yet.
