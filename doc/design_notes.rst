@@ -930,18 +930,18 @@ of the summing node used to reset it every period. The plate switch and the core
 switch draw their channels' charge from the summing node as they close, and the plate kept
 its share, so at ss_cold the OTA's input common mode sat at 287 mV in ph_i1 and 299 mV in
 ph_i2 against 263 and 274 mV before (vcmi 265 mV), and the output common mode ended ph_i2 10
-to 12 mV low. The start-up bench then read 1.078 us there (the end of its record), and wake-
-up 1.029 us with its decision still on the x1 node (below). Dummies on the plate, gated with
-the complement, changed nothing, since both of their edges land on the plate, and half-size
-plate switches took only 8 mV off. A dummy on the summing node that turns off as the
-switches close gives the charge back, and what it takes when it turns on again is cleared by
-the clamp. With 23 um on s1 and 14 um on s2 the input common mode read 264 and 250 mV at
-ss_cold. The output common mode, though, has little of its 10 mV band to spare at either
-end: with 10 um on s2 start-up read 1.078 us at ff_hot, the output common mode reaching 611
-mV at the ends of the phases. 23 um and 5 um are the committed sizes, and the figures with
-them follow below. The spread of the output common mode over the corners is the one that
-signoff/pending lists under cm_switched (start-up on the circuit before went down to 592.1
-mV at ss_cold), and these dummies do not narrow it.
+to 12 mV low. The start-up bench then read 1.078 us there (the end of its record), and
+wake-up 1.029 us with its decision still on the x1 node (below). Dummies on the plate, gated
+with the complement, changed nothing, since both of their edges land on the plate, and
+half-size plate switches took only 8 mV off. A dummy on the summing node that turns off as
+the switches close gives the charge back, and what it takes when it turns on again is
+cleared by the clamp. With 23 um on s1 and 14 um on s2 the input common mode read 264 and
+250 mV at ss_cold. The output common mode, though, has little of its 10 mV band to spare at
+either end: with 10 um on s2 start-up read 1.078 us at ff_hot, the output common mode
+reaching 611 mV at the ends of the phases. 23 um and 5 um are the committed sizes, and the
+figures with them follow below. The spread of the output common mode over the corners is the
+one that signoff/pending lists under cm_switched (start-up on the circuit before went down
+to 592.1 mV at ss_cold), and these dummies do not narrow it.
 
 The wake-up and start-up benches close their loop with a one-bit decision on 2 x1 + x2,
 which read the x1 node. That node now floats after integrator 1's phase and moves with the
