@@ -35,12 +35,8 @@ DIAG_NODES = ("v(xmod.ap) v(xmod.an) v(xmod.topp) v(xmod.topn) v(xmod.x2p) v(xmo
 HELD = 8                                # periods with both integrators held in reset after release
 RUNNING = 128                           # periods judged and kept for the model comparison
 
-DECK = """gopshare loop
-.include {header}
-.include {netlist}
-.include {root}/cells/modulator.spice
-
-* logic in d_cosim; pin order as in rtl/cosim_wrap.sv
+# the logic in d_cosim, from the cosim wrapper's pins to the macro's logic lines
+LOGIC = """* logic in d_cosim; pin order as in rtl/cosim_wrap.sv
 aindig [clk rst_n pd cmp_p cmp_n cmp_rdy] [dclk drst_n dpd dcmp_p dcmp_n dcmp_rdy] to_digital
 alogic [dclk drst_n dpd dcmp_p dcmp_n dcmp_rdy]
 + [drst dtrk di2 dadd dca2 di1 dcmpclk dup2 dup1 dup0 ddn2 ddn1 ddn0 ddaco
@@ -56,7 +52,29 @@ aoutan [drst dtrk di2 dadd dca2 di1 dcmpclk dup2 dup1 dup0 ddn2 ddn1 ddn0 ddaco
 .model logic d_cosim simulation="{cosim}" delay=50p
 .model to_digital adc_bridge in_low={vddd_half} in_high={vddd_half} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vddd_v} out_undef={vddd_half} input_load=1f t_rise=30p t_fall=30p
+"""
 
+# next stage: the x2 pins sampled onto 0.25 pF per side
+NEXT_STAGE = """* next stage: 0.25 pF per side tracks the x2 pins during PH_I2 and holds after it
+xnsinv l_i2b l_i2 vdda 0 nsinv
+xnsp1 x2op l_i2 nsp 0 sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnsp2 x2op l_i2b nsp vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnsn1 x2on l_i2 nsn 0 sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnsn2 x2on l_i2b nsn vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnscp nsp 0 cap_cmim w=12.9u l=12.9u
+xnscn nsn 0 cap_cmim w=12.9u l=12.9u
+.subckt nsinv y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+.ends nsinv
+"""
+
+DECK = """gopshare loop
+.include {header}
+.include {netlist}
+.include {root}/cells/modulator.spice
+
+{logic}
 * supplies through their bond wires
 vdda vdda_s 0 {{vdd}}
 rvdda vdda_s vdda 0.5
@@ -92,19 +110,7 @@ xmod inp inn x2op x2on vrefp vrefn vcm ibias
 + l_dac0 l_dac1 l_dac2 l_dac3 l_dac4 l_dac5 l_dac6 l_dac7 l_dac8 l_dac9 l_dac10 l_dac11 l_dac12 l_dac13 l_dac14
 + l_zi1 l_zi2 cmp_p cmp_n cmp_rdy vdda vssa modulator
 
-* next stage: 0.25 pF per side tracks the x2 pins during PH_I2 and holds after it
-xnsinv l_i2b l_i2 vdda 0 nsinv
-xnsp1 x2op l_i2 nsp 0 sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xnsp2 x2op l_i2b nsp vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xnsn1 x2on l_i2 nsn 0 sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xnsn2 x2on l_i2b nsn vdda sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xnscp nsp 0 cap_cmim w=12.9u l=12.9u
-xnscn nsn 0 cap_cmim w=12.9u l=12.9u
-.subckt nsinv y a vdd vss
-xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-.ends nsinv
-
+{next_stage}
 {ic}
 * reltol 2e-4 (five times tighter than ngspice's default): 2.55 million MOSFET evaluations a
 * period against 3.17 at 1e-4 in 16-period runs at tt (design notes, Loop cost on the drawn core)
@@ -145,13 +151,11 @@ vrefp vrefp 0 0.95
 vrefn vrefn 0 0.25
 vcm vcm 0 0.6
 ibias 0 ibias 10u
-* slot 0: reset and tracking, every other line low
+* logic lines of the starting state, each high (hi) or low (lo)
 vhi hi 0 {{vdd}}
 vlo lo 0 0
 xmod inp inn x2op x2on vrefp vrefn vcm ibias
-+ hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo cmp_p cmp_n cmp_rdy vdda vssa modulator
+{levels} cmp_p cmp_n cmp_rdy vdda vssa modulator
 rcmpp cmp_p 0 1meg
 rcmpn cmp_n 0 1meg
 rcmpr cmp_rdy 0 1meg
@@ -170,20 +174,32 @@ write {raw} all
 """
 
 
-def initial_state(workdir, header, netlist):
+class OperatingPointFailed(RuntimeError):
+    """ngspice found no operating point for the starting state."""
+
+
+# slot 0: reset and tracking, every other line low (order of the modulator's logic pins)
+SLOT0_LEVELS = ("+ hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo\n"
+                "+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo\n"
+                "+ lo lo")
+
+
+def initial_state(workdir, header, netlist, levels=SLOT0_LEVELS, source=None, name="loop_op"):
     """Node voltages of the modulator at slot 0, quantizer left out.
 
     ngspice finds no operating point for the whole modulator, nor for it without its
     comparator, but does for it without the SAR capacitor DAC and the comparator. The loop
     starts from that one: every node of the bias, the amplifiers and the integrators at its
-    DC value, the quantizer at 0 V, which the first conversion overwrites.
+    DC value, the quantizer at 0 V, which the first conversion overwrites. levels gives the
+    logic lines, source the modulator's text if a bench changes it, and name the files' stem.
     """
-    modulator = os.path.join(workdir, "modulator_op.spice")
-    with open(os.path.join(ROOT, "cells", "modulator.spice")) as f:
-        text = f.read()
+    modulator = os.path.join(workdir, f"{name}_modulator.spice")
+    if source is None:
+        with open(os.path.join(ROOT, "cells", "modulator.spice")) as f:
+            source = f.read()
     lines = []
     skip = False
-    for line in text.splitlines():
+    for line in source.splitlines():
         if line.startswith(("xcmp ", "xcdac ")):
             skip = True
             continue
@@ -191,27 +207,32 @@ def initial_state(workdir, header, netlist):
             continue
         skip = False
         lines.append(line)
-    if len(lines) > len(text.splitlines()) - 3:
+    if len(lines) > len(source.splitlines()) - 3:
         raise RuntimeError("quantizer instances not found in the top level")
     with open(modulator, "w") as f:
         f.write("\n".join(lines) + "\n")
-    deck = os.path.join(workdir, "loop_op.sp")
-    raw = os.path.join(workdir, "loop_op.raw")
+    deck = os.path.join(workdir, f"{name}.sp")
+    raw = os.path.join(workdir, f"{name}.raw")
     with open(deck, "w") as f:
-        f.write(OP_DECK.format(header=header, netlist=netlist, modulator=modulator, raw=raw))
-    with open(os.path.join(workdir, "loop_op.log"), "w") as log:
+        f.write(OP_DECK.format(header=header, netlist=netlist, modulator=modulator, raw=raw, levels=levels))
+    with open(os.path.join(workdir, f"{name}.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0 or not os.path.exists(raw):
-        sys.exit("loop: the operating point of the modulator without its comparator failed")
+        raise OperatingPointFailed(f"{name}: the operating point of the modulator without its comparator failed")
     data = rawfile.read(raw)
     ic = []
-    for name, value in data.items():
-        match = re.fullmatch(r"v\((xmod\.[\w.]+)\)", name)
-        if match and "#" not in name and not match.group(1).startswith(("xmod.xcmp.", "xmod.xcdac.", "xmod.top")):
+    for node, value in data.items():
+        match = re.fullmatch(r"v\((xmod\.[\w.]+)\)", node)
+        if match and "#" not in node and not match.group(1).startswith(("xmod.xcmp.", "xmod.xcdac.", "xmod.top")):
             ic.append(f".ic v({match.group(1)})={value[0]:.6g}")
     if len(ic) < 100:
         raise RuntimeError(f"only {len(ic)} node voltages in the operating point")
     return "\n".join(ic)
+
+
+def logic_lines(vddd):
+    """The logic block of a deck, with its bridges at the logic supply."""
+    return LOGIC.format(cosim=COSIM, vddd_v=vddd, vddd_half=vddd / 2)
 
 
 def corner_env(args):
@@ -250,8 +271,8 @@ def overload_end():
 
 def write_deck(path, header, netlist, periods, raw, vddd, ic, overload=False):
     tstop = RESET_END + 4 * SLOT + periods * PERIOD
-    text = DECK.format(source=input_source(overload),
-        header=header, netlist=netlist, root=ROOT, cosim=COSIM, vddd_v=vddd, vddd_half=vddd / 2,
+    text = DECK.format(source=input_source(overload), logic=logic_lines(vddd), next_stage=NEXT_STAGE,
+        header=header, netlist=netlist, root=ROOT,
         clk_delay=f"{RESET_END + 0.5 * SLOT:.6e}", clk_high=f"{SLOT / 2 - 50e-12:.6e}",
         slot=f"{SLOT:.6e}", reset_end=f"{RESET_END:.3e}", reset_rise=f"{RESET_END + 50e-12:.4e}",
         tstop=f"{tstop:.6e}", t_power=f"{RESET_END + 4 * SLOT + HELD * PERIOD:.6e}", raw=raw, ic=ic)
@@ -361,7 +382,10 @@ def main():
     deck = os.path.join(workdir, "loop.sp")
     raw = os.path.join(workdir, "loop.raw")
     log_path = os.path.join(workdir, "loop.log")
-    ic = initial_state(workdir, header, netlist_path)
+    try:
+        ic = initial_state(workdir, header, netlist_path)
+    except OperatingPointFailed as error:
+        sys.exit(str(error))
     tstop = write_deck(deck, header, netlist_path, periods, raw, vddd, ic, overload)
     with open(netlist_path) as f, open(os.path.join(ROOT, "cells", "modulator.spice")) as g:
         cells = [f.read(), g.read()]
