@@ -124,6 +124,10 @@ xnsn x2on 0 cap_cmim w=12.9u l=12.9u
 xcdp ap 0 cap_cmim w=13.5u l=13.5u
 xcdn an 0 cap_cmim w=13.5u l=13.5u
 
+* The shunt only conditions the operating point: without it the point at ss_cold failed as
+* unrelated sizes changed.
+.options rshunt=1e12
+
 .csparam tstop={tstop}
 
 .control

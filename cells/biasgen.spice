@@ -32,11 +32,16 @@ xmpd pd1 pd1 vdda vdda sg13_lv_pmos w=5u l=0.5u as=1.5p ad=1.5p ps=10.6u pd=10.6
 * cascode with 10 mV across it took the replica 12 to 27 mV away from the OTA.
 * xmrs and xmrbc must be resized with the OTA's loads and CMFB sinks: left at the old
 * 140/72 um ratio they put the output common mode 12 mV high at ff_hot.
+* xmrbc is 5 % wider than a sixteenth of a CMFB sink (5u), which lowers vbcm and raises the
+* output common mode by 4 to 7 mV at every corner. The switched CMFB leaves the outputs below
+* vcm + (cmc - vbcm), and with the exact copy the whole macro ended its phases 1 to 8 mV
+* below VCM and the ota_gain bench 5 to 13 mV below it (design notes, Output common mode of the
+* whole macro).
 xmrt rt pd1 vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2 as=3p ad=3p ps=20.6u pd=20.6u
 xmri vbcm vcmi rt rt sg13_lv_pmos w=10u l=0.25u as=3p ad=3p ps=20.6u pd=20.6u
 xmrs vbcm pd1 vdda vdda sg13_lv_pmos w=10u l=2u as=3p ad=3p ps=20.6u pd=20.6u
 xmrbf vbcm nd vssa vssa sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmrbc vbcm vbcmg vssa vssa sg13_lv_nmos w=5u l=1u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+xmrbc vbcm vbcmg vssa vssa sg13_lv_nmos w=5.25u l=1u as=1.575p ad=1.575p ps=11.1u pd=11.1u
 xcbcm vbcm vssa cap_cmim w=10u l=10u
 
 * line filters

@@ -33,7 +33,9 @@ xra3n cam phab refc vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u p
 * half-size dummies in antiphase on the floating side of each cmc-side switch
 * The channel charge that xsa3n leaves on cmc and xra3n leaves on cam would otherwise
 * shift the stored level by q/C of a bank every phase (16 mV of output common mode at tt
-* with these banks and 1 um switches).
+* with these banks and 1 um switches). xda3n at 0.35 and 0.5 um moved the output common mode
+* of the whole macro by under 0.1 mV at ff_hot: a dummy with both ends on cmc gives back
+* within a period what it takes.
 xda3n cmc phab cmc vssa sg13_lv_nmos w=0.25u l=0.13u as=0.075p ad=0.075p ps=1.1u pd=1.1u
 xdra3n cam pha cam vssa sg13_lv_nmos w=0.25u l=0.13u as=0.075p ad=0.075p ps=1.1u pd=1.1u
 

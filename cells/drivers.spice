@@ -55,13 +55,18 @@ xw1 a vssa cparasitic c=2f
 
 * early and delayed copies, both strong
 * As drvdly, but the delayed pair drives the core's phase-1 switches (up to 300 fF a side),
-* so it comes from 4/8 um stages as well.
+* so it comes from 4/8 um stages as well. db is taken from e beside eb, so that it switches a
+* stage before d: the CMFB bank on these lines leaves its precharge (on db) before it joins
+* cmc and the outputs (on d). Taken from d, db lagged by a stage, the bank's control-side
+* switches drew their channel charge from the vbcm line and left it on cmc, and the output
+* common mode sat 8 mV above VCM at ff_hot (design notes, Output common mode of the whole
+* macro). The plate of integrator 1 still opens first (on e), then the PMOS halves (db).
 .subckt drvdlyb in e eb d db vdda vssa
 x1 in a vdda vssa drvinv wn=1u wp=2u
 x2 a e vdda vssa drvinv wn=4u wp=8u
 x3 e eb vdda vssa drvinv wn=4u wp=8u
 x4 eb d vdda vssa drvinv wn=4u wp=8u
-x5 d db vdda vssa drvinv wn=4u wp=8u
+x5 e db vdda vssa drvinv wn=4u wp=8u
 xw1 a vssa cparasitic c=2f
 .ends drvdlyb
 

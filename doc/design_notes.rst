@@ -971,3 +971,70 @@ commit 100df06. On 128 periods that figure follows the codes more than the circu
 working-tree runs of the loop at tt and ss_cold before the summing-node dummies were added
 read 60.5 and 57.2 dB (``signoff sim signoff/gopshare.toml loop --corner C --samples 0``).
 SNDR itself comes from the model, which is not built yet.
+
+Output common mode of the whole macro
+-------------------------------------
+
+The wake-up and start-up benches of the whole macro (``benches/wakeup_macro.py``: the
+modulator with the extracted core, its own quantizer and DAC, the logic in d_cosim, a -3 dBFS
+1 MHz input, the shared OTA's output common mode read just before the end of each PH_I1 and
+PH_I2 against the VCM pin) found it 8.0 to 8.3 mV above the pin at the end of PH_I1 and 6.6 to
+7.2 mV at the end of PH_I2 at ff_hot, 9.2 mV at most from 0.65 us after release: 0.8 mV inside
+the wake-up row's 10 mV (``signoff sim`` on commit d2aa504, wake-up 0.579 us). The schematic
+core read 12.6 mV and never entered the band. At the other corners it read +2.8 / +2.4 mV at
+tt, -1.1 / -2.9 mV at ss_hot (wake-up) and -1.1 / -2.0 mV at ss_cold (start-up).
+
+At ff_hot the CMFB's control node cmc sat only 2.1 mV above vbcm, so about 6 mV came from the
+switched CMFB itself: its sense capacitors held 331 mV where the banks are precharged to
+vcm - vbcm, 325 mV, so each bank carried charge off the cmc island every period and something
+put it back. The attempts, each one run of the whole-macro wake-up at ff_hot:
+
+* Summing-node dummies: they only share the offset between the phases. Integrator 1's at
+  12 um instead of 23 um read 6.0 / 8.2 mV (PH_I1 / PH_I2), integrator 2's removed 11.6 /
+  1.8 mV and at 14 um 3.6 / 13.5 mV.
+* The dummies on cmc at 0.35 and 0.5 um instead of 0.25 um: no change. A device with both
+  ends on cmc gives back within a period what it takes.
+* cmc's power-down pull-down with four times its leakage: +0.3 to +0.6 mV, so its leakage is
+  not it.
+  The cmc-side bank switches at 0.3 um instead of 0.5 um: -0.3 mV.
+* The delayed complement of phase 1 (ph_i1db) three stages after ph_i1d instead of one:
+  +1.5 mV. Both lines come from the phase-1 driver, and db was the inverse of d, a stage
+  later. So at the start of PH_I1 bank A's control-side switch (on d) closed while its
+  precharge switch (on db) was still closed: that switch and the dummy beside it drew their
+  channel charge from the vbcm line, and at the end of the phase they left it on the island.
+
+The fix takes db from the early line e, beside eb, so that it switches a stage before d and
+the bank leaves its precharge before it joins cmc and the outputs. Alone it read -0.8 to -1.2
+mV at the end of PH_I1 and -3.5 to -4.1 mV at the end of PH_I2 at ff_hot, but -4.4 to -5.0
+and -7.0 to -7.8 mV at ss_hot, -2.5 to -3.1 and -3.6 to -4.3 mV at tt and -3.2 to -3.8 and
+-4.4 to -5.2 mV at ss_cold (start-up): the whole spread now lay below VCM, as the ota_gain
+bench's had (5.2 / 7.6 / 9.1 / 12.9 mV below at tt / ss_cold / ss_hot / ff_hot). Phase 2's line
+has the same order (ph_i2b a stage after ph_i2); with its complement also first, from a driver
+two stages longer, ff_hot read -5.6 to -5.9 and -7.9 to -8.2 mV, so phase 2 keeps its driver.
+A NOR of e and d for db, which falls with e and rises after d, settled integrator 1 no better
+than the inverter from e (0.108 % against 0.107 % at ss_hot) and was not kept.
+
+The switched CMFB thus ends its phases below vcm + (cmc - vbcm) at every corner, and the
+replica's CMFB sink xmrbc is made 5 % wider than a sixteenth of the OTA's (5.25 um): vbcm falls
+and the output common mode rises by 4 to 7 mV at every corner. With both changes the whole
+macro ends its phases at +1.5 to +2.3 mV at tt, -1.2 to +0.3 mV at ss_hot, +4.7 to +5.4 mV at
+ff_hot (wake-up) and 0 to +1.9 mV at ss_cold (start-up), 5.7 mV at most from 0.65 us after
+release (5.9 mV in the start-up at ff_hot); wake-up reads 0.505 / 0.567 / 0.530 us at tt / ss_hot / ff_hot and start-up 0.505 /
+0.592 / 0.542 / 0.530 us at tt / ss_cold / ss_hot / ff_hot (``signoff sim`` at each corner on
+the commit of the change). The ota_gain bench has no drivers, so only the replica moves it:
+3.9 / 3.8 / 3.7 / 6.8 mV at the four corners, under the 5 mV of review L8 except at ff_hot.
+The DC operating point, where nothing switches, moves the same way: ota_cm_dc_mv of make
+headroom reads 4.5 / 1.2 / 2.0 / 8.9 mV against 0.6 / 1.9 / 2.3 / 4.1 mV before, and the shared
+OTA's smallest VDS - VDSAT 96.1 / 55.1 / 70.1 / 52.7 mV against 92.2 / 52.0 / 65.7 / 52.7 mV.
+
+What the change costs: integrator 1's settling error at ss_hot went from 0.098 % to 0.107 %
+(the stretch row settle_margin_int1, 0.1 %, now missed there as well), while ss_cold went from
+0.127 % to 0.105 %; the inverter of 2/4 um for db read 0.1005 % at ss_hot. The crosstalk row
+reads 80 / 52 / 185 / 150 ppm against 39 / 65 / 15 / 106 ppm, under its 1000 ppm, and
+integrator 2 settles to 0.022 / 0.0045 / 0.0039 / 0.016 %. The state gains (0.994 to 0.999),
+phase margins, SAR window, adder, soa and power-down rows read within a degree or a few
+thousandths of their figures before (``signoff sim`` of each bench at each corner). make overload at tt recovers
+in 10 periods, as the circuit before did in the same run. The pseudo-transient operating
+point of the block-level wake-up deck failed at ss_cold with the new driver ("timestep too
+small" at vdda); rshunt at 1e12 ohm, as in the hold deck and the loop's operating point,
+restored it.

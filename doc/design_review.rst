@@ -271,3 +271,9 @@ Review of the drawn core
      - high
      - Ci's own plate, joined to the summing node only in its phase, is cut off first
      - hold bench at every corner (rows state_gain_int1 and state_gain_int2)
+   * - D6
+     - Whole macro at ff_hot: the shared OTA's output common mode 8 to 9 mV above VCM
+     - medium
+     - Phase 1's delayed complement switches before its true line, so the CMFB bank leaves its
+       precharge before joining
+     - rows wakeup_macro and startup_macro
