@@ -54,6 +54,12 @@ aoutan [drst dtrk di2 dadd dca2 di1 dcmpclk dup2 dup1 dup0 ddn2 ddn1 ddn0 ddaco
 .model to_analog dac_bridge out_low=0 out_high={vddd_v} out_undef={vddd_half} input_load=1f t_rise=30p t_fall=30p
 """
 
+# the macro, every logic line from the logic block
+INSTANCE = """xmod inp inn x2op x2on vrefp vrefn vcm ibias
++ l_rst l_trk l_i2 l_add l_ca2 l_i1 l_cmpclk l_up2 l_up1 l_up0 l_dn2 l_dn1 l_dn0 l_daco l_pd
++ l_dac0 l_dac1 l_dac2 l_dac3 l_dac4 l_dac5 l_dac6 l_dac7 l_dac8 l_dac9 l_dac10 l_dac11 l_dac12 l_dac13 l_dac14
++ l_zi1 l_zi2 cmp_p cmp_n cmp_rdy vdda vssa modulator"""
+
 # next stage: the x2 pins sampled onto 0.25 pF per side
 NEXT_STAGE = """* next stage: 0.25 pF per side tracks the x2 pins during PH_I2 and holds after it
 xnsinv l_i2b l_i2 vdda 0 nsinv
@@ -105,10 +111,7 @@ rclk clk_s clk 50
 vrst rst_n 0 pwl(0 0 {reset_end} 0 {reset_rise} {{vddd}})
 vpd pd 0 0
 
-xmod inp inn x2op x2on vrefp vrefn vcm ibias
-+ l_rst l_trk l_i2 l_add l_ca2 l_i1 l_cmpclk l_up2 l_up1 l_up0 l_dn2 l_dn1 l_dn0 l_daco l_pd
-+ l_dac0 l_dac1 l_dac2 l_dac3 l_dac4 l_dac5 l_dac6 l_dac7 l_dac8 l_dac9 l_dac10 l_dac11 l_dac12 l_dac13 l_dac14
-+ l_zi1 l_zi2 cmp_p cmp_n cmp_rdy vdda vssa modulator
+{instance}
 
 {next_stage}
 {ic}
@@ -271,7 +274,7 @@ def overload_end():
 
 def write_deck(path, header, netlist, periods, raw, vddd, ic, overload=False):
     tstop = RESET_END + 4 * SLOT + periods * PERIOD
-    text = DECK.format(source=input_source(overload), logic=logic_lines(vddd), next_stage=NEXT_STAGE,
+    text = DECK.format(source=input_source(overload), logic=logic_lines(vddd), next_stage=NEXT_STAGE, instance=INSTANCE,
         header=header, netlist=netlist, root=ROOT,
         clk_delay=f"{RESET_END + 0.5 * SLOT:.6e}", clk_high=f"{SLOT / 2 - 50e-12:.6e}",
         slot=f"{SLOT:.6e}", reset_end=f"{RESET_END:.3e}", reset_rise=f"{RESET_END + 50e-12:.4e}",

@@ -109,10 +109,7 @@ rclk clk_s clk 50
 vrst rst_n 0 pwl(0 0 {reset_end} 0 {reset_rise} {{vddd}})
 vpd pd 0 pwl(0 {{vddd}} {release} {{vddd}} {release_fall} 0)
 
-xmod inp inn x2op x2on vrefp vrefn vcm ibias
-+ l_rst l_trk l_i2 l_add l_ca2 l_i1 l_cmpclk l_up2 l_up1 l_up0 l_dn2 l_dn1 l_dn0 l_daco l_pd
-+ l_dac0 l_dac1 l_dac2 l_dac3 l_dac4 l_dac5 l_dac6 l_dac7 l_dac8 l_dac9 l_dac10 l_dac11 l_dac12 l_dac13 l_dac14
-+ l_zi1 l_zi2 cmp_p cmp_n cmp_rdy vdda vssa modulator
+{instance}
 
 {next_stage}
 {ic}
@@ -258,7 +255,7 @@ def main():
     diag = bool(os.environ.get("WAKEUP_DIAG"))
     saved = " ".join(VOLTAGES + list(CURRENTS.values()) + (DIAG_NODES if diag else []))
     text = DECK.format(header=header, netlist=netlist_path, modulator=modulator, logic=logic_through_resistors(vddd),
-                       next_stage=loop.NEXT_STAGE, ic=ic, saved=saved, raw=raw, ohms=SOURCE_OHMS,
+                       next_stage=loop.NEXT_STAGE, instance=loop.INSTANCE, ic=ic, saved=saved, raw=raw, ohms=SOURCE_OHMS,
                        title=args.case.replace("wakeup", "wake-up").replace("startup", "start-up"), start=start,
                        half_amplitude=amplitude / 2, minus_half_amplitude=-amplitude / 2, tone=TONE_HZ,
                        clk_delay=f"{CLOCK_DELAY:.6e}", clk_high=f"{SLOT / 2 - 50e-12:.6e}", slot=f"{SLOT:.6e}",
