@@ -166,7 +166,10 @@ cx2p x2op 0 0.25p
 cx2n x2on 0 0.25p
 * The shunt only conditions this operating point, which seeds the transient's initial
 * values: without it the point at ss_cold failed or passed as unrelated sizes changed.
-.options method=gear reltol=1e-4 rshunt=1e12
+* With 1000 iterations in place of 100 the gmin stepping converges at every corner; at ss_cold
+* it had failed, and so had the pseudo-transient start, once the phase-1 driver and the
+* replica of the CMFB sink changed.
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=1000
 .control
 set num_threads=1
 op
