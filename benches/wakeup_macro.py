@@ -239,7 +239,7 @@ def main():
         f.write(source)
     if args.case == "wakeup":
         release_time = RELEASE
-        # ngspice finds this power-down operating point at tt, ss_hot and ff_hot, not at ss_cold
+        # at ss_cold ngspice reaches this power-down operating point only by its transient start
         ic = loop.initial_state(workdir, header, netlist_path, levels=PD_LEVELS, source=source, name="wakeup_op")
         start = "start from the power-down operating point of everything but the quantizer"
     else:

@@ -18,7 +18,8 @@ xmin i2n ph_i2 s2n vssa sg13_lv_nmos w=12u l=0.13u ng=2 as=1.8p ad=1.8p ps=15u p
 * plate kept it (274 mV at ss_cold against vcmi's 265 mV); 14 um gave 249 mV and none 299 mV.
 * A larger dummy lowers it. On the whole macro at ff_hot it also moved the output common mode
 * at the end of ph_i2 up by 0.7 to 1.1 mV/um and at the end of ph_i1 down by 0.5 to 0.7 mV/um
-* (0, 5 and 14 um tried), so the size also shares the common mode between the two phases.
+* (0, 5 and 14 um tried, with phase 1's complement still after its true line), so the size
+* also shares the common mode between the two phases.
 xmdp s2p ph_i2b s2p vssa sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 xmdn s2n ph_i2b s2n vssa sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 

@@ -1018,14 +1018,17 @@ The switched CMFB thus ends its phases below vcm + (cmc - vbcm) at every corner,
 replica's CMFB sink xmrbc is made 5 % wider than a sixteenth of the OTA's (5.25 um): vbcm falls
 and the output common mode rises by 4 to 7 mV at every corner. With both changes the whole
 macro ends its phases at +1.5 to +2.3 mV at tt, -1.2 to +0.3 mV at ss_hot, +4.7 to +5.4 mV at
-ff_hot (wake-up) and 0 to +1.9 mV at ss_cold (start-up), 5.7 mV at most from 0.65 us after
-release (5.9 mV in the start-up at ff_hot); wake-up reads 0.505 / 0.567 / 0.530 us at tt / ss_hot / ff_hot and start-up 0.505 /
-0.592 / 0.542 / 0.530 us at tt / ss_cold / ss_hot / ff_hot (``signoff sim`` at each corner on
-the commit of the change). The ota_gain bench has no drivers, so only the replica moves it:
-3.9 / 3.8 / 3.7 / 6.8 mV at the four corners, under the 5 mV of review L8 except at ff_hot.
-The DC operating point, where nothing switches, moves the same way: ota_cm_dc_mv of make
-headroom reads 4.5 / 1.2 / 2.0 / 8.9 mV against 0.6 / 1.9 / 2.3 / 4.1 mV before, and the shared
-OTA's smallest VDS - VDSAT 96.1 / 55.1 / 70.1 / 52.7 mV against 92.2 / 52.0 / 65.7 / 52.7 mV.
+ff_hot (wake-up) and 0 to +1.9 mV at ss_cold (start-up), 5.9 mV at most from 0.65 us after
+release (the start-up at ff_hot). Wake-up reads 0.505 / 0.617 / 0.567 / 0.530 us and start-up
+0.505 / 0.592 / 0.542 / 0.530 us at tt / ss_cold / ss_hot / ff_hot (``signoff sim`` at each
+corner on the commit of the change; the ss_cold wake-up on the commit after the loop's
+operating-point change, where ngspice reached the power-down operating point by its transient
+start, having found none on the circuit before). The ota_gain bench has no drivers, so only the
+replica moves it: 3.9 / 3.8 / 3.7 / 6.8 mV at the four corners, under the 5 mV of review L8
+except at ff_hot. The DC operating point, where nothing switches, moves the same way:
+ota_cm_dc_mv of make headroom reads 4.5 / 1.2 / 2.0 / 8.9 mV against 0.6 / 1.9 / 2.3 / 4.1 mV
+before, and the shared OTA's smallest VDS - VDSAT 96.1 / 55.1 / 70.1 / 52.7 mV against 92.2 /
+52.0 / 65.7 / 52.7 mV.
 
 What the change costs: integrator 1's settling error at ss_hot went from 0.098 % to 0.107 %
 (the stretch row settle_margin_int1, 0.1 %, now missed there as well), while ss_cold went from
@@ -1033,8 +1036,17 @@ What the change costs: integrator 1's settling error at ss_hot went from 0.098 %
 reads 80 / 52 / 185 / 150 ppm against 39 / 65 / 15 / 106 ppm, under its 1000 ppm, and
 integrator 2 settles to 0.022 / 0.0045 / 0.0039 / 0.016 %. The state gains (0.994 to 0.999),
 phase margins, SAR window, adder, soa and power-down rows read within a degree or a few
-thousandths of their figures before (``signoff sim`` of each bench at each corner). make overload at tt recovers
-in 10 periods, as the circuit before did in the same run. The pseudo-transient operating
-point of the block-level wake-up deck failed at ss_cold with the new driver ("timestep too
-small" at vdda); rshunt at 1e12 ohm, as in the hold deck and the loop's operating point,
-restored it.
+thousandths of their figures before (``signoff sim`` of each bench at each corner, and the
+clean-clone CI run on commit 7214ffe). In that run the loop read ser_db 61.1 / 58.1 / 61.0 /
+58.7 dB, and 58.6 / 60.6 / 58.6 dB in the mismatch samples, with 2.11 mW at tt. make overload
+at tt recovers in 10 periods on the circuits before and after the change. At the fast crossings
+of the specification's ranges the whole-macro wake-up reads 0.480 us at ff_cold (ff, 1.32 V,
+-40 C; 3.0 mV at most) and 0.530 us at ff_hot_lv (ff, 1.08 V, 105 C; 3.8 mV) (``signoff sim
+crossed/gopshare_crossed.toml wakeup_macro``, outside CI).
+
+Two operating points that seed transients then failed at ss_cold: the block-level wake-up
+deck's pseudo-transient start ("timestep too small" at vdda), which rshunt at 1e12 ohm, as in
+the hold deck, restored, and the loop bench's (a bootstrap's isolation diode in the same
+start), which converges by gmin stepping with 1000 iterations in place of 100. With that
+limit the loop's operating point at tt, ss_hot, ff_hot and the three mismatch samples is the
+same as with 100 to the last digit, so those loop runs are unchanged.
