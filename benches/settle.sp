@@ -114,26 +114,55 @@ alterparam vcmi0 = $vcmi_value
 echo "vbcm $cmc_value, vcmi $vcmi_value"
 let delta = 0.0667
 
-* integrator 1: +delta to -delta from x2 = +delta/2, then the mirror case
-foreach case 1 2
+* integrator 1, cases 1 and 2: +delta to -delta from x2 = +delta/2, then the mirror case
+* Cases 3 to 6 start from the reset state (x1 = x2 = 0) and step by 182 and 261 mV of both
+* signs: the DAC code makes the step and the input the rest. They end beyond the +-delta of
+* normal operation, where the low output sits near 0.5 V at ss_cold and the switches that
+* x1 drives within the phase conduct least.
+foreach case 1 2 3 4 5 6
   if $case = 1
     alterparam x1_0=0.0667
     alterparam x2_0=0.03333
     alterparam u0=-0.1
-    alterparam lv7=1
-  else
+    set code = 8
+  end
+  if $case = 2
     alterparam x1_0=-0.0667
     alterparam x2_0=-0.03333
     alterparam u0=0.1
-    alterparam lv7=0
+    set code = 7
   end
-  alterparam lv0=1
-  alterparam lv1=1
-  alterparam lv2=1
-  alterparam lv3=1
-  alterparam lv4=1
-  alterparam lv5=1
-  alterparam lv6=1
+  if $case = 3
+    alterparam x1_0=0
+    alterparam x2_0=0
+    alterparam u0=-0.0153
+    set code = 10
+  end
+  if $case = 4
+    alterparam x1_0=0
+    alterparam x2_0=0
+    alterparam u0=0.0153
+    set code = 5
+  end
+  if $case = 5
+    alterparam x1_0=0
+    alterparam x2_0=0
+    alterparam u0=-0.0277
+    set code = 11
+  end
+  if $case = 6
+    alterparam x1_0=0
+    alterparam x2_0=0
+    alterparam u0=0.0277
+    set code = 4
+  end
+  foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    if $unit < $code
+      alterparam lv{$unit}=1
+    else
+      alterparam lv{$unit}=0
+    end
+  end
   alterparam ti2_on=3n
   alterparam trst=13.9375n
   alterparam ti1_on=15.5n
@@ -146,7 +175,7 @@ foreach case 1 2
       set tstop = 128n
     end
     reset
-    tran 10p $tstop 0 200p
+    tran 10p $tstop 0 20p
     wrdata int1_{$case}_{$scale} v(x1p)-v(x1n) v(ph_i1) (v(x1p)+v(x1n))/2
   end
 end
@@ -157,12 +186,19 @@ foreach case 1 2
     alterparam x1_0=0.0667
     alterparam x2_0=-0.03333
     alterparam u0=0.03333
-    alterparam lv7=1
+    set code = 8
   else
     alterparam x1_0=-0.0667
     alterparam x2_0=0.03333
     alterparam u0=-0.03333
-    alterparam lv7=0
+    set code = 7
+  end
+  foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    if $unit < $code
+      alterparam lv{$unit}=1
+    else
+      alterparam lv{$unit}=0
+    end
   end
   alterparam ti1_on=3n
   alterparam ti1_w=10.9375n
@@ -177,7 +213,7 @@ foreach case 1 2
       set tstop = 128n
     end
     reset
-    tran 10p $tstop 0 200p
+    tran 10p $tstop 0 20p
     wrdata int2_{$case}_{$scale} v(x2p)-v(x2n) v(ph_i2) (v(x2p)+v(x2n))/2
   end
 end
@@ -188,14 +224,9 @@ echo DAC-clear case
 alterparam x1_0=0.25
 alterparam x2_0=0
 alterparam u0=0
-alterparam lv7=1
-alterparam lv8=1
-alterparam lv9=1
-alterparam lv10=1
-alterparam lv11=1
-alterparam lv12=1
-alterparam lv13=1
-alterparam lv14=1
+foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  alterparam lv{$unit}=1
+end
 alterparam ti1_on=3n
 alterparam ti1_w=10.9375n
 alterparam trst=13.9375n

@@ -12,6 +12,9 @@ from gopshare import measure        # noqa: E402
 
 SLOT = 25e-9 / 16
 
+# integrator 1: two steps between the extremes of normal operation, four from the reset state
+CASES = {"int1": (1, 2, 3, 4, 5, 6), "int2": (1, 2)}
+
 
 def load(path):
     if not os.path.exists(path):
@@ -69,8 +72,8 @@ def case_error(workdir, name):
 
 def main():
     workdir = os.environ.get("SIGNOFF_DIR", ".")
-    for stage in ("int1", "int2"):
-        errors = [case_error(workdir, f"{stage}_{case}") for case in (1, 2)]
+    for stage, cases in CASES.items():
+        errors = [case_error(workdir, f"{stage}_{case}") for case in cases]
         print(f"{stage}_error_pct = {measure.worst(errors):.5f}")
 
 

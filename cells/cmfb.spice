@@ -15,13 +15,15 @@ xccn outn cmc cap_cmim w=7.2u l=7.2u
 * The output-side switches share the bank's charge within the phase, and at ss_cold only
 * their PMOS conducts at vcm (61 kohm um, switch table): 8 um is 0.6 ns on a bank. With
 * 2 um the output common mode crept through the whole phase, and the OTA's gain with it,
-* so integrator 1 settled to 0.24 % at ss_cold instead of 0.08 %.
+* so integrator 1 settled to 0.24 % at ss_cold instead of 0.08 %. The NMOS takes over
+* below vcm, and at 2 um the bank on an output 90 mV low still lagged it by 4 mV at the end
+* of the phase at ss_cold, so it is 4 um.
 * The precharge gates have equal halves, so that their charge on the floating plate cancels.
 xcap ap cam cap_cmim w=7.2u l=7.2u
 xcan an cam cap_cmim w=7.2u l=7.2u
-xsa1n outp pha ap vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsa1n outp pha ap vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xsa1p outp phab ap vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=10.4u pd=10.4u
-xsa2n outn pha an vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsa2n outn pha an vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xsa2p outn phab an vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=10.4u pd=10.4u
 xsa3n cmc pha cam vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xra1n ap phab vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -42,9 +44,9 @@ xdra3n cam pha cam vssa sg13_lv_nmos w=0.25u l=0.13u as=0.075p ad=0.075p ps=1.1u
 * bank B: on the outputs while phb is high, precharged otherwise
 xcbp bp cbm cap_cmim w=7.2u l=7.2u
 xcbn bn cbm cap_cmim w=7.2u l=7.2u
-xsb1n outp phb bp vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsb1n outp phb bp vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xsb1p outp phbb bp vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=10.4u pd=10.4u
-xsb2n outn phb bn vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsb2n outn phb bn vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xsb2p outn phbb bn vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=1.2p ps=10.4u pd=10.4u
 xsb3n cmc phb cbm vssa sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xrb1n bp phbb vcm vssa sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u

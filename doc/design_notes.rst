@@ -453,7 +453,9 @@ schematic with the settle bench:
    and 0.44 % once the CMFB banks were doubled against their charge injection.
 
 The revised OTA and CMFB traded integrator 1's settling at ss_cold for headroom, phase margin
-and common-mode accuracy, and the row stands in signoff/pending with its best figure.
+and common-mode accuracy. The CMFB banks and the drawn core brought it back under the limit
+(CMFB banks and the settling tail, Second pass on the drawn core, Integrator 1 at the ends of
+its range).
 
 Transistor overload case
 ------------------------
@@ -1050,3 +1052,60 @@ the hold deck, restored, and the loop bench's (a bootstrap's isolation diode in 
 start), which converges by gmin stepping with 1000 iterations in place of 100. With that
 limit the loop's operating point at tt, ss_hot, ff_hot and the three mismatch samples is the
 same as with 100 to the last digit, so those loop runs are unchanged.
+
+Integrator 1 at the ends of its range
+-------------------------------------
+
+The settle bench stepped integrator 1 only between the extremes of normal operation (+-66.7 mV,
+a 133 mV step), and read 0.105 % at ss_cold. A run of the whole macro that stepped x1 from its
+reset state by 182 mV read 0.200 %. The error grows with the level that x1 reaches, not with
+the step: at ss_cold on the extracted core (runs of the settle circuit with 20 ps time steps)
+it was 0.12 mV at -66 mV, 0.38 mV at -132 mV and 0.56 mV at -181 mV, whether the step started
+at 0 or at +40 mV, and fell again to 0.33 mV at -259 mV. In percent of the step, the steps of
+182 mV from the reset state read 0.28 to 0.34 % (the DAC code making the step with the input
+making the rest, or the input taking more of it) and those of 261 mV 0.12 %. The bench now
+runs these four steps from the reset state beside the two of normal operation. The gap between
+its 0.28 to 0.34 % and the whole macro's 0.200 % was not traced; the whole-macro run was not
+repeated here.
+
+The error decayed with a 2.5 ns time constant, against 1.8 ns for the steps of normal
+operation. An output 90 mV below VCM sits near 0.51 V, where at ss_cold neither half of a
+transmission gate conducts well (switch table: NMOS about 45 kohm um, PMOS over 1 Mohm um).
+Two switches that x1 drives within PH_I1 were that slow:
+
+* Integrator 2's tracking gate, which charges Cs2 (0.2 pF) to x1, had a 4 um NMOS. Cs2 drew its
+  charge with a 2 ns time constant through the whole phase, so the OTA was still supplying it
+  at the end. Cs2 itself still missed x1 by 1.8 mV there.
+* Bank A's output-side switch in the CMFB had a 2 um NMOS. The bank on the low output still
+  lagged it by 4 mV at the end of the phase.
+
+Attempts, each on integrator 1's 182 mV step at ss_cold with the schematic core unless
+stated (0.193 % before):
+
+1. Cascode regulation capacitors halved (75 fF): 0.199 %; doubled: 0.181 %.
+2. Core output transmission gates 1.5 times wider: 0.240 %.
+3. IBIAS 10 % higher: 0.167 %.
+4. Phase 1's delayed complement back after its true line, as before the common-mode repair:
+   0.156 %. On the extracted core the two steps that this repair and the replica's wider sink
+   brought read 0.255 % without both, 0.266 % with the replica alone and 0.295 % with the
+   driver alone, against 0.310 % with both. The repair thus cost about 0.05 points on these
+   steps, while the steps of normal operation went from 0.127 % to 0.105 %.
+5. Bank output-side NMOS at 8 um: 0.136 %, but 0.076 % against 0.046 % on the step of normal
+   operation; at 4 um 0.142 %.
+6. Integrator 2's tracking NMOS at 8, 12 and 20 um: 0.101, 0.064 and 0.045 %. On the extracted
+   core 12, 16, 20 and 24 um read 0.179, 0.172, 0.160 and 0.158 % at worst, where the bank's
+   lag was left.
+7. Tracking NMOS at 16 um with the bank's output-side NMOS at 4 um: 0.036 % at worst on the
+   schematic and 0.050 % on the extracted core.
+
+The last is kept. The wider bank switches are in the drawn core, which was laid out and
+extracted again at the same area (21,872 um2). The tracking gate samples x1 with its bottom
+plate (s2 opens on the early edge), so its channel charge does not reach Cs2. Phase 1's
+driver keeps its order, since the wake-up rows rest on it.
+
+The schematic core's output common mode at ff_hot (x2 10.5 mV below VCM in the whole macro,
+as found in that run) matters to no figure of this project: every bench simulates the
+extracted core, and the neutralizing capacitors are sized for the drawn wiring, so the
+schematic alone is neutralized the other way and is not the circuit that is delivered. A user
+who simulates the macro with the schematic core should expect the shared OTA's common mode to
+miss the 10 mV band at ff_hot. That view was not run again on this change.

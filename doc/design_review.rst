@@ -277,3 +277,9 @@ Review of the drawn core
      - Phase 1's delayed complement switches before its true line, so the CMFB bank leaves its
        precharge before joining
      - rows wakeup_macro and startup_macro
+   * - D7
+     - Integrator 1 stepped 182 mV from reset settled to 0.28 to 0.34 % at ss_cold
+     - high
+     - Integrator 2's tracking NMOS 16 um and the CMFB banks' output-side NMOS 4 um, which
+       conduct near 0.5 V
+     - settle bench, four steps from the reset state (row settle_int1)
