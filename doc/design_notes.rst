@@ -1103,6 +1103,22 @@ extracted again at the same area (21,872 um2). The tracking gate samples x1 with
 plate (s2 opens on the early edge), so its channel charge does not reach Cs2. Phase 1's
 driver keeps its order, since the wake-up rows rest on it.
 
+The bench now integrates with at most 20 ps a time step. With 200 ps the reading of one step
+moved by up to 0.02 points (0.061 against 0.040 % at ss_cold), because the end of the phase
+lies on the edge where the opening switches move the output within tens of picoseconds. The
+bench takes about 9 CPU-minutes at ss_cold, against 2.5 with 200 ps and two steps fewer.
+
+With both changes (``signoff run`` of both configurations on the circuits of commit 03fde0f)
+integrator 1 reads 0.034 / 0.048 / 0.132 / 0.020 % at tt / ss_cold / ss_hot / ff_hot, the
+worst at ss_hot from the 182 mV step from reset (the steps of normal operation 0.104 and 0.117 %
+there, so the stretch row settle_margin_int1 stays missed at ss_hot only). Integrator 2 reads
+0.011 / 0.014 / 0.0039 / 0.016 %, the state gains 0.993 to 0.999, crosstalk 71 / 38 / 179 /
+136 ppm and the phase margins as before. The ota_gain bench's common mode at ff_hot rose from
+6.8 to 7.1 mV (cm_switched), the whole macro's wake-up at ff_hot reads 0.530 us with the
+common mode 6.4 mV from VCM at most (5.9 mV before) and its start-up at ss_cold 0.592 us (2.0
+mV). make headroom is unchanged (the adder's 45.1 and 34.5 mV). The loop reads ser_db 59.0 /
+58.6 / 60.8 / 59.6 dB and 60.2 / 59.1 / 59.0 dB in the mismatch samples, with 2.12 mW.
+
 The schematic core's output common mode at ff_hot (x2 10.5 mV below VCM in the whole macro,
 as found in that run) matters to no figure of this project: every bench simulates the
 extracted core, and the neutralizing capacitors are sized for the drawn wiring, so the

@@ -33,58 +33,58 @@ brought out for the second stage of a later 2-1 MASH.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 7214ffe
-(2026-12-22, 06:11 to 06:51, `signoff run` of both configurations: nominal corners and three
-fixed-seed mismatch samples at tt), except the whole macro's wake-up at tt, ss_cold and ss_hot
-and its start-up at tt and ss_hot, with the common-mode figures at those corners, which come
-from `signoff sim` at each corner on commit 7dc70cf (ss_cold's wake-up on 7214ffe; the same
-circuit, as the later commits change how the loop deck finds its operating point and how the
-benches share code, not the decks of these benches). The shared core (OTA, CMFB, integrator
-switches and the neutralizing capacitors) is drawn and every bench simulates its extracted
-netlist, with Magic's capacitances and its parallel fingers merged; every other block is a
-schematic with junction areas and estimated wire loads. Bold figures miss their limit. The rows
-still open (the model, the logic bench and the flow) stand in
-[signoff/pending](signoff/pending) with their reasons. The loop runs took 27 to 29 CPU-minutes
-beside the other jobs, and the CI run 39 minutes. After `make check` the full set is in
+Every figure below comes from one `signoff run` of both configurations (nominal corners and
+three fixed-seed mismatch samples at tt) on the circuits and benches of commit 03fde0f, in its
+working tree on 2026-12-22; that run's planted-fault check was stopped before it ended. The
+exceptions are the whole macro's wake-up at tt, ss_cold and ss_hot and its start-up at tt and
+ss_hot, with their common-mode figures. Those come from `signoff sim` at each corner on commit
+7dc70cf (ss_cold's wake-up on 7214ffe), before the integrator 2 tracking switch and the CMFB
+bank switches were widened, and were not run again on this circuit. The shared core (OTA,
+CMFB, integrator switches and the neutralizing capacitors) is drawn and every bench simulates
+its extracted netlist, with Magic's capacitances and its parallel fingers merged; every other
+block is a schematic with junction areas and estimated wire loads. Bold figures miss their
+limit. The rows still open (the model, the logic bench and the flow) stand in
+[signoff/pending](signoff/pending) with their reasons. The loop runs took 62 to 65
+CPU-minutes beside the other jobs, against 27 to 29 minutes for the same number of MOSFET
+evaluations on commit 7214ffe. After `make check` the full set is in
 `build/signoff/gopshare/spec/table.md`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Loop ser_db (sinc2, 128 running periods) | >= 50 dB | 61.1 | 58.1 | 61.0 | 58.7 | loop, transistors with the logic in d_cosim |
-| Loop ser_db with mismatch (3 samples, tt) | >= 50 dB | 58.6 / 60.6 / 58.6 | | | | loop |
-| Power, analog and comparator | <= 4 mW | 2.11 | | | | loop |
+| Loop ser_db (sinc2, 128 running periods) | >= 50 dB | 59.0 | 58.6 | 60.8 | 59.6 | loop, transistors with the logic in d_cosim |
+| Loop ser_db with mismatch (3 samples, tt) | >= 50 dB | 60.2 / 59.1 / 59.0 | | | | loop |
+| Power, analog and comparator | <= 4 mW | 2.12 | | | | loop |
 | Periods cut short at slot 9 | 0 | 0 | 0 | 0 | 0 | loop |
-| MOSFET evaluations a period (546 MOSFETs) | <= 2.8 million | 2.53 | 2.64 | 2.45 | 2.48 | loop |
-| Shared OTA DC gain over +-0.15 V | >= 50 dB | 56.5 | 53.6 | 54.2 | 58.2 | ota_gain, and core_gain of the core configuration |
-| Integrator 1 settling error | <= 0.2 % | 0.026 | 0.105 | 0.107 | 0.016 | settle |
-| Integrator 2 settling error | <= 0.2 % | 0.022 | 0.0045 | 0.0039 | 0.016 | settle |
-| Integrator 1 state gain (pole), states of both signs | 0.99 to 1.01 | 0.994 | 0.996 | 0.996 | 0.996 | hold |
-| Integrator 2 state gain (pole), states of both signs | 0.99 to 1.01 | 0.996 | 0.994 | 0.994 | 0.999 | hold |
-| Charge left by the DAC clear | <= 5 mV | 0.09 | 0.79 | 0.51 | 0.11 | settle |
-| Phase margin, integrator 1 / 2 | >= 60 deg | 78.2 / 75.1 | 68.4 / 66.0 | 76.1 / 72.7 | 77.1 / 73.9 | stability |
+| MOSFET evaluations a period (546 MOSFETs) | <= 2.8 million | 2.54 | 2.64 | 2.46 | 2.47 | loop |
+| Shared OTA DC gain over +-0.15 V | >= 50 dB | 56.5 | 54.0 | 54.2 | 58.2 | ota_gain, and core_gain of the core configuration |
+| Integrator 1 settling error, steps of 133 mV and, from reset, 182 and 261 mV | <= 0.2 % | 0.034 | 0.048 | 0.132 | 0.020 | settle |
+| Integrator 2 settling error | <= 0.2 % | 0.011 | 0.014 | 0.0039 | 0.016 | settle |
+| Integrator 1 state gain (pole), states of both signs | 0.99 to 1.01 | 0.994 | 0.997 | 0.996 | 0.996 | hold |
+| Integrator 2 state gain (pole), states of both signs | 0.99 to 1.01 | 0.997 | 0.993 | 0.993 | 0.999 | hold |
+| Charge left by the DAC clear | <= 5 mV | 0.09 | 0.77 | 0.51 | 0.11 | settle |
+| Phase margin, integrator 1 / 2 | >= 60 deg | 78.0 / 75.0 | 68.4 / 66.1 | 76.1 / 72.7 | 77.0 / 73.9 | stability |
 | Phase margin, adder | >= 60 deg | 71.4 | 72.5 | 71.5 | 67.1 | stability |
-| CM loop margin, shared OTA / adder | >= 45 deg | 90.2 / 71.6 | 96.9 / 71.0 | 94.3 / 71.9 | 92.0 / 70.6 | stability |
+| CM loop margin, shared OTA / adder | >= 45 deg | 90.6 / 71.6 | 96.8 / 71.0 | 94.4 / 71.9 | 92.2 / 70.6 | stability |
 | Smallest margin of the local loops | >= 45 deg | 67.1 | 66.4 | 67.9 | 67.5 | stability |
 | Wake-up of the whole macro from PD release | <= 1 us | 0.505 | 0.617 | 0.567 | 0.530 | wakeup_macro: own quantizer, DAC and logic |
 | Start-up of the whole macro from a supply ramp | <= 1 us | 0.505 | 0.592 | 0.542 | 0.530 | startup_macro |
-| Shared OTA's output common mode from the VCM pin at the ends of its phases, whole macro, from 0.65 us after release | <= 10 mV | 2.3 | 2.7 | 1.2 | 5.9 | wakeup_macro, startup_macro |
-| Wake-up from PD release, blocks without the quantizer, one-bit decision of ideal sources | <= 1 us | 0.505 | 0.604 | 0.554 | 0.530 | wakeup |
+| Shared OTA's output common mode from the VCM pin at the ends of its phases, whole macro, from 0.65 us after release | <= 10 mV | 2.3 | 2.0 | 1.2 | 6.4 | wakeup_macro, startup_macro |
+| Wake-up from PD release, blocks without the quantizer, one-bit decision of ideal sources | <= 1 us | 0.505 | 0.579 | 0.554 | 0.530 | wakeup |
 | Start-up from a supply ramp, the same blocks | <= 1 us | 0.504 | 0.578 | 0.529 | 0.528 | startup |
-| Power-down current, every pin, clock stopped | <= 10 uA | | | | 5.65 | pd |
+| Power-down current, every pin, clock stopped | <= 10 uA | | | | 5.66 | pd |
 | SAR: four decisions from the end of slot 3 | <= 6.95 ns | 4.16 | 6.52 | 5.97 | 3.25 | sar |
 | SAR: codes captured right | 1 | 1 | 1 | 1 | 1 | sar |
 | Adder settling in its two slots | <= 1.7 % | 0.067 | 0.86 | 1.22 | 0.56 | adder |
 | Adder current | <= 0.5 mA | 0.43 | 0.37 | 0.40 | 0.47 | adder |
 | Largest terminal voltage of a bootstrapped device, input at 1.5 FS | <= 1.6 V | 1.45 | 1.41 | 1.39 | 1.49 | soa |
 | The same at 1.32 V and -40 C | <= 1.6 V | | 1.58 | | | soa |
-| Integrator crosstalk | <= 1000 ppm | 80 | 52 | 185 | 150 | crosstalk |
+| Integrator crosstalk | <= 1000 ppm | 71 | 38 | 179 | 136 | crosstalk |
 | SNDR from the model | >= 68 dB | not built | | | | |
 
 The stretch row settle_margin_int1 (half the specification's settling error, 0.1 %) is missed
-at ss_cold with 0.105 % and at ss_hot with 0.107 %; the design notes (Second pass on the drawn
-core, and Output common mode of the whole macro) give the causes. The
-shared core is 21,872 um2 (Magic's figure, `signoff run signoff/core.toml` in the same CI
-run) and passes DRC and LVS; its extraction holds 1.27 pF of wiring capacitance.
+at ss_hot with 0.132 %; the design notes (Second pass on the drawn core, and Integrator 1 at
+the ends of its range) give the causes. The shared core is 21,872 um2 (Magic's figure,
+`signoff run signoff/core.toml` in the working tree of commit 03fde0f) and passes DRC and LVS.
 
 ![Shared core layout](doc/core_layout.png)
 
@@ -96,7 +96,7 @@ Both commands below install the Python packages of `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the logic and runs the whole modulator at tt through `signoff sim` (8 held and 128 running periods; 28 CPU-minutes at tt in the CI run on commit 7214ffe), printing its progress every 8 periods and then ser_db, power and the cut-short count |
+| `make sim` | Builds the logic and runs the whole modulator at tt through `signoff sim` (8 held and 128 running periods; 64 CPU-minutes at tt beside the other jobs in the run on commit 03fde0f), printing its progress every 8 periods and then ser_db, power and the cut-short count |
 | `make check` | Runs the unit tests, then `signoff run` on each configuration in `signoff/`, side by side |
 
 Other targets: `make overload` (the transistor overload case at tt and ss_cold), `make headroom`
