@@ -1116,7 +1116,8 @@ there, so the stretch row settle_margin_int1 stays missed at ss_hot only). Integ
 136 ppm and the phase margins as before. The ota_gain bench's common mode at ff_hot rose from
 6.8 to 7.1 mV (cm_switched), the whole macro's wake-up at ff_hot reads 0.530 us with the
 common mode 6.4 mV from VCM at most (5.9 mV before) and its start-up at ss_cold 0.592 us (2.0
-mV). make headroom is unchanged (the adder's 45.1 and 34.5 mV). The loop reads ser_db 59.0 /
+mV). make headroom is unchanged (the adder's 45.1 and 34.5 mV), and make overload at tt
+recovers in 10 periods, as before. The loop reads ser_db 59.0 /
 58.6 / 60.8 / 59.6 dB and 60.2 / 59.1 / 59.0 dB in the mismatch samples, with 2.12 mW.
 
 The schematic core's output common mode at ff_hot (x2 10.5 mV below VCM in the whole macro,
