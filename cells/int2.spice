@@ -32,7 +32,8 @@ xmbn s2n ph_i1e vcmi vssa sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8
 * A transmission gate, because it meets its time constant at ss_cold: the switch table
 * gives 61 kohm um for the PMOS at 0.6 V, so 20 um is 3 kohm, 0.6 ns on 0.2 pF. Near 0.5 V,
 * the low output of a 180 mV x1, the PMOS is off at ss_cold and the NMOS (about 45 kohm um
-* there) carries the charge. With 4 um, Cs2 drew its charge from x1 with a 2 ns time
+* there, between the table's 0.45 V and 0.6 V rows) carries the charge: 16 um is about
+* 2.8 kohm, 0.6 ns on 0.2 pF. With 4 um, Cs2 drew its charge from x1 with a 2 ns time
 * constant through the whole phase, and integrator 1 settled such a step to only 0.3 %.
 xmtpn c2p ph_i1d x1p vssa sg13_lv_nmos w=16u l=0.13u ng=2 as=2.4p ad=2.4p ps=19u pd=19u
 xmtpp c2p ph_i1db x1p vdda sg13_lv_pmos w=20u l=0.13u ng=2 as=3p ad=3p ps=26u pd=26u

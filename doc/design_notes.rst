@@ -1075,9 +1075,10 @@ Two switches that x1 drives within PH_I1 were that slow:
 
 * Integrator 2's tracking gate, which charges Cs2 (0.2 pF) to x1, had a 4 um NMOS. Cs2 drew its
   charge with a 2 ns time constant through the whole phase, so the OTA was still supplying it
-  at the end. Cs2 itself still missed x1 by 1.8 mV there.
+  at the end. Cs2 itself still missed x1 by 1.8 mV there (schematic core).
 * Bank A's output-side switch in the CMFB had a 2 um NMOS. The bank on the low output still
-  lagged it by 4 mV at the end of the phase.
+  lagged it by 4 mV at the end of the phase (extracted core, with the tracking NMOS already at
+  16 um).
 
 Attempts, each on integrator 1's 182 mV step at ss_cold with the schematic core unless
 stated (0.193 % before):
